@@ -1,0 +1,58 @@
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH := tclsh
+
+CELLS := tap inv_x1 foot_x4 foot_x16
+FOOTERS := $(filter foot_x%,$(CELLS))
+GEN := $(wildcard gen/*.tcl gen/cells/*.tcl)
+
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/dfcore.lef
+GDS := $(CELLS:%=build/gds/%.gds)
+CDL := $(FOOTERS:%=build/cdl/%.cdl)
+
+.PHONY: all cells views update foot test check clean
+.DELETE_ON_ERROR:
+
+all: cells views
+
+cells: $(GDS)
+
+views: $(LEF) $(CDL)
+
+# layout, .mag and LEF of one cell
+build/gds/%.gds build/lef/%.lef &: $(GEN)
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) gen/build.tcl </dev/null >build/log/$*.log 2>&1 \
+		|| { grep -h 'build.tcl' build/log/$*.log; exit 1; }
+
+build/lef/dfcore.lef: gen/site.tcl gen/template.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) gen/site.tcl >$@
+
+# footer schematics: foot_xN is N fingers of 1.50 um at L 0.15 um
+build/cdl/foot_x%.cdl: cells/schematic.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) cells/schematic.tcl foot_x$* $* 1.50 0.15 >$@
+
+# a footer at any drive: make foot FINGERS=24 W=1.20 L=0.25 NAME=foot_n24_w120_l25
+foot:
+	@test -n "$(NAME)" -a -n "$(FINGERS)" -a -n "$(W)" -a -n "$(L)" \
+		|| { echo "make foot needs NAME, FINGERS, W and L"; exit 2; }
+	@mkdir -p build/log build/cdl
+	CELL=$(NAME) FINGERS=$(FINGERS) W=$(W) L=$(L) $(MAGIC) gen/build.tcl </dev/null \
+		>build/log/$(NAME).log 2>&1 || { grep -h 'build.tcl' build/log/$(NAME).log; exit 1; }
+	$(TCLSH) cells/schematic.tcl $(NAME) $(FINGERS) $(W) $(L) >build/cdl/$(NAME).cdl
+
+# copy the views just built over the committed ones
+update: views
+	cp $(CELLS:%=build/lef/%.lef) build/lef/dfcore.lef lef/
+	cp $(CDL) cells/
+
+test:
+	$(TCLSH) tests/run.tcl
+
+check: all
+	$(MAKE) test
+	signoff run signoff/deepfooter.toml
+
+clean:
+	rm -rf build

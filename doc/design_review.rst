@@ -1,0 +1,219 @@
+Design review
+=============
+
+The design of deepfooter was checked against concrete failing cases, worked
+with the kit's rules, Magic's device generator, OpenROAD and short ngspice runs
+on lumped models. Rows R1 to R14 come from that work. Rows B1 to B3 come from a
+later reading of the design, in which nothing was simulated. Rows L1 to L3 are
+faults that the first cells showed in the drc and abutment checks.
+
+Where the part that carries a fix is not built yet, the last column names that
+part instead of a check. The cells built so far are tap, inv_x1, foot_x4 and
+foot_x16, with their CDL and LEF, and ``signoff run`` judges them with its drc,
+abutment, lvs, pex, lef and original checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - A limit on the largest rise of VVSS between sweep steps fails a correct,
+       strictly falling curve, whose largest rise is slightly negative. The
+       sign-off command refuses a lone maximum that is met only by being
+       negative, and the verdict then rests on solver noise.
+     - high
+     - The figure is the count of steps at which VVSS rises by more than
+       10 uV, with a maximum of 0.
+     - Spec row vgnd_monotonic at both corners, brought by the benches.
+   * - R2
+     - The contact row sat 0.215 um from the PMOS band where 0.235 um is
+       needed, and the PSDM edge crossed every poly contact without either
+       deck reporting it. Gencell's own n-well and HVTP left a 0.29 um n-well
+       notch between abutted inverters and a 0.24 um HVTP gap across flipped
+       rows.
+     - high
+     - The template moves the n-well and implant edges and the PMOS band,
+       draws HVTP and NPC full width as mask hints, and draws PMOS without
+       gencell's poly contacts.
+     - drc and abutment of every cell. Unit test of the three contact
+       distances in ``gen/template.tcl``.
+   * - R3
+     - Gencell puts gate contacts on both ends of any folded device with L
+       below 0.26 um. foot_x4 and foot_x16 would have had bottom poly pads
+       across the VSS edge onto the flipped row's pads, and half of their
+       fingers would have had no strap.
+     - high
+     - A folded NMOS starts higher in the cell, with a second li1 gate strap
+       below its diffusion and its sources on met1. The default finger W is
+       1.50 um, and the W limit depends on the fingers and L. A folded PMOS is
+       drawn as single fingers.
+     - drc, abutment and lvs of foot_x4 and foot_x16. Generator tests just
+       past each W limit.
+   * - R4
+     - Each ngspice process spends about 7 s loading the kit's models. One
+       process for each of about 1,100 grid points would take over two hours
+       of CPU.
+     - high
+     - One ngspice process runs every grid point of a cell at one corner in a
+       ``.control`` loop, and processes run side by side by job count.
+     - Brought by the characteriser. The wall time of ``.ci/run``, reported
+       with each issue, must stay under 60 minutes on two cores.
+   * - R5
+     - OpenROAD's tapcell staggers taps at twice the pitch in inner rows, adds
+       no end taps and silently drops a tap whose site is taken. A footer in
+       the bottom row could then lie 27.6 um from a ptap, where LU.2 allows
+       15 um.
+     - medium
+     - The block's flow places taps with its own loop, at both row ends and
+       at the pitch in every row, before the footers, which go in the gaps.
+     - Routed check on chain32 (DRC with Magic's latch-up rules), brought by
+       the routed block.
+   * - R6
+     - With the default gmin of 1e-12 S the Snore level of a small load fell
+       from 0.90 V to 0.60 V while every row still passed. The error would
+       flow into the wake-up start, the choice of V1 and V2 and the Eq. 3
+       table.
+     - medium
+     - Every deck that settles VVSS sets gmin and abstol at 1e-15 or below.
+       The vgnd and modes benches solve their steady states again with gmin
+       cut tenfold and print the change of VVSS.
+     - Spec rows vgnd_gmin and modes_gmin (max 1 mV), brought by the benches.
+   * - R7
+     - A transient from Active to Snore with the default chgtol read 0.937 V
+       at 20 ms against a true 0.894 V, and its settling time moved with the
+       print step.
+     - medium
+     - Steady states come from ``.op``. The settling transient of the latch
+       bench sets chgtol at 1e-18 or below and reltol at 1e-4, runs for five
+       times C/g and prints its final dV/dt.
+     - Final dV/dt printed by the latch bench and a unit test of the settling
+       check, brought by the benches.
+   * - R8
+     - A footer written as nf with the total W falls in another model bin,
+       with 4.7 pA instead of 18.6 pA per finger at tt and a model error for
+       foot_x4. It would show a false 17 % Ioff spread or a factor of 4 in
+       Eq. 3.
+     - medium
+     - Footers are written as one device of the finger's W with m = N, in the
+       CDL and in the study.
+     - lvs of every footer. Unit test that the schematic writer refuses nf
+       with a total W.
+   * - R9
+     - Evenly spaced V1 and V2, with wake-up timed from the select edge, put
+       the Active to Sleep leakage ratio at 1.12 at ss against a limit of 1.1,
+       and below it for V2 above 0.2 V. The delay of modesel4, common to every
+       mode, caused it.
+     - medium
+     - Wake-up is timed from VG crossing VDD/2. The search for V1 and V2 keeps
+       every ordering ratio at 1.3 or more at both corners and Sleep's VVSS at
+       least three times the 10 mV wake-up threshold.
+     - Spec rows leak_active_sleep and even_spacing and the study's table of
+       the search, brought by the benches and the study.
+   * - R10
+     - Wake-up energy taken as supply charge times VDD does not measure the
+       1/2 C V\ :sup:`2` of Eq. 5 (3.5 times higher from Snore, of opposite
+       sign from Sleep). C read from the extracted netlist holds wiring only
+       (6 fF against 65 fF of device charge).
+     - medium
+     - Energy is the integral of v(VVSS) times the footer current, and the
+       resupply charge is reported apart. C is the footer's wake-up charge
+       divided by VGND.
+     - Comparison of Eq. 5 with the modes bench at one point by hand
+       calculation, brought by the study.
+   * - R11
+     - Eq. 4 as converted from the paper gives 0.12 instead of 1 at VGND = 0,
+       and Eq. 3 at VG = 0 gives 1.81 V, above VDD.
+     - low
+     - Eq. 4 is used in the form that follows from Eq. 2, and the erratum is
+       recorded. Eq. 3 is clamped to the supply range and marked outside weak
+       inversion.
+     - Unit tests that Eq. 4 is 1 at VGND = 0 and falls as VGND rises, and
+       that Eq. 3 stays within 0 to VDD, brought by the study.
+   * - R12
+     - A datasheet that names its own commit can never equal its rebuilt
+       copy, and the rebuilt check would fail on every landing.
+     - medium
+     - Datasheets and study tables are made from committed inputs only. They
+       name those inputs and the run of their results, never their own
+       commit.
+     - Rebuilt check on the datasheets, which come with the study.
+   * - R13
+     - One 0.28 um met2 track and one via1 carry 0.78 mA and 0.29 mA by the
+       kit's LEF at 90 C. An inner drain column passes 0.30 mA at a 5 % drop,
+       so footers above about ten fingers are limited by their VVSS metal.
+     - medium
+     - VVSS is widened inside footers for two via1 cuts per drain column. The
+       datasheet states each footer's average-current rating, and the block
+       lands VVSS via stacks on a footer at least every five drain columns.
+     - The widened band is drawn in foot_x4 and foot_x16 under drc and lvs.
+       The rating comes with the study, against a hand calculation, and the
+       via stacks with the routed block and its routed check.
+   * - R14
+     - A footer wider than the 59 sites between taps (55 fingers or more at
+       W 1.50 um and L 0.15 um) passes the parameter checks and can never be
+       placed.
+     - low
+     - The generator refuses a footer wider than the gap between taps. A
+       larger drive is built as several footers.
+     - Generator test just past the width limit.
+   * - B1
+     - No cell isolates a gated output. In Snore VVSS sits near 0.90 V, so a
+       low output of a gated inv_x1 rises to about half supply, and always-on
+       logic that it drives draws crowbar current for as long as Snore lasts
+       and reads an undefined value. chain32 takes its gated output straight
+       to the port out.
+     - high
+     - The fix goes into an always-on isolation cell (NAND or AND with an
+       enable, sources on VSS) that draws no static current at any VVSS level
+       on its data input, and into its use on chain32's out port.
+     - Not built yet. The case stands on the pending list
+       (plan:cell:isolation, plan:block:isolation) until the isolation cell
+       and the routed block carry it.
+   * - B2
+     - Liberty shows V1, V2, VG and the footer's G as ordinary logic pins, so
+       a place-and-route tool may buffer them. In Sleep a buffer reads V2 as
+       0 and drives the footer gates to 0 V, which turns Sleep into Snore and
+       loses state. LVS, the logic check and the modes bench all still pass.
+     - high
+     - The fix goes into the Liberty pin attributes, which mark these pins
+       analog, and into the block's flow, which sets dont_touch on their nets
+       and stops if one of them carries a buffer.
+     - Not built yet. The case stands on the pending list
+       (plan:liberty:analog_pins, plan:block:dont_touch) until the
+       characteriser and the routed block carry it.
+   * - B3
+     - The footers are declared fine_grain, which describes a macro that
+       gates its own internal supply. A separate switch that gates other
+       cells' supply is coarse_grain with VVSS as an output pin, so a
+       power-aware tool cannot map a footer switch onto foot_x16.
+     - medium
+     - The fix goes into the footers' Liberty, declared coarse_grain with
+       VVSS an output and a dc_current table, keeping switch_function and
+       pg_function.
+     - Not built yet. The case stands on the pending list
+       (plan:liberty:coarse_grain) until the characteriser carries it.
+   * - L1
+     - The tap's implants met the neighbours' at the frame's implant edge,
+       and NSDM and PSDM corners of the tap and its neighbours touched at a
+       point (KLayout nsdm.1, nsdm.2, psdm.1 and psdm.2).
+     - high
+     - The tap's PSDM and NSDM stop 0.38 um short of the implant edge.
+     - drc and abutment checks of ``signoff run``.
+   * - L2
+     - At the end of a row the tap's ntap was not enclosed by n-well by
+       0.18 um (Magic diff/tap.10).
+     - high
+     - The tap's n-well reaches 0.04 um past each side.
+     - drc and abutment checks of ``signoff run``.
+   * - L3
+     - Where a footer, a cell without the footer's lower NPC and a flipped
+       footer met, the footers' NPC touched at a corner (KLayout npc.1 and
+       npc.2 in the abutment array).
+     - high
+     - Every cell draws NPC along its bottom edge up to 0.27 um.
+     - drc and abutment checks of ``signoff run``.

@@ -1,0 +1,320 @@
+Cell template
+=============
+
+Every cell of deepfooter is drawn on one template, which fixes the site, the
+rails, the virtual ground track, the wells and implants, the gate contact row
+and the device bands. Coordinates are in um from the cell's lower-left corner,
+in the unflipped (N) orientation. The generator holds each constant as one
+variable in ``gen/template.tcl``, and the tables name that variable where one
+exists.
+
+Site and frame
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - constant
+     - value
+     - variable
+   * - site
+     - ``dfcore``, 0.46 x 5.44, CLASS CORE, SYMMETRY Y
+     - ``site_name``, ``site_width``, ``cell_height``
+   * - cell width
+     - a whole number of sites
+     -
+   * - horizontal tracks
+     - 16, track k centred on y = 0.17 + 0.34 k
+     - ``track_pitch``
+   * - supply rails
+     - met1, 0.96 wide, full width, VSS centred on the bottom edge and VPWR
+       on the top edge
+     - ``rail_width``
+   * - VVSS track
+     - met2, centred on y = 1.19 (track 3), 0.28 wide, full width in every
+       cell
+     - ``vvss_y``, ``vvss_width``
+
+Rows are flipped about their rails, and two rows share each rail. The VVSS track
+runs through every cell, including always-on cells, taps and fill, where it is
+a feed-through connected to nothing. The track is therefore continuous along
+any row, and no vertical met2 route can cross a row at the track.
+
+Every cell's LEF names the site ``dfcore`` and declares SYMMETRY X Y. Its class
+is CORE, except for the tap, which is CORE WELLTAP. The ports are ordered as in
+the subcircuit line of the cell's schematic.
+
+Wells, implants and markers
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - layer
+     - extent in y
+     - variable
+   * - n-well
+     - 2.39 to 5.63
+     - ``nwell_bottom``, ``nwell_top``
+   * - NSDM and PSDM
+     - NSDM from the bottom edge to 2.60, PSDM from there to the top edge
+     - ``implant_edge``
+   * - HVTP
+     - 2.545 to the top edge
+     - ``hvtp_bottom``
+   * - NPC, contact row
+     - 2.215 to 2.585
+     - ``npc_bottom``, ``npc_top``
+   * - NPC, bottom strip
+     - the bottom edge to 0.27
+     - ``npc_edge_top``
+
+Every layer in this table is drawn across the full cell width, the n-well as a
+rectangle and the others as Magic mask hints (``MASKHINTS_NSDM``,
+``MASKHINTS_PSDM``, ``MASKHINTS_HVTP`` and ``MASKHINTS_NPC``). Abutted cells
+therefore share one edge on each layer, and no notch or narrow gap can appear
+between them. The n-well reaches past the top edge to merge with the well of a
+row flipped about VPWR. The tap cell is the one exception to these extents
+(see `Tap cell`_).
+
+The NPC strip along the bottom edge is drawn in every cell because of the
+footers. A footer with gate contacts below its diffusion extends their NPC down
+to its bottom edge (see `Footer`_). Without the strip, the abutment check found
+npc.1 and npc.2 errors where a footer, a cell without that NPC and a flipped
+footer met, because the two footers' NPC touched at a corner. With the strip,
+the footer's NPC always joins a band that runs the length of the row. The
+strip is as wide as the minimum NPC width, so it is legal on its own at the
+bottom of an unflipped row.
+
+Gate contact row
+----------------
+
+Poly contacts of logic gates are licon squares of 0.17 (``licon_size``),
+centred on y = 2.40 (``contact_row_y``). The row lies in the NSDM region,
+between the NMOS and PMOS bands, and the template keeps the following
+distances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 28 16
+
+   * - distance
+     - kit minimum
+     - variable
+     - template
+   * - licon to N diffusion
+     - 0.19
+     - ``licon_to_ndiff``
+     - 0.265
+   * - licon to P diffusion
+     - 0.235
+     - ``licon_to_pdiff``
+     - 0.24
+   * - licon to the PSDM edge (licon.9)
+     - 0.11
+     - ``licon_to_psdm``
+     - 0.115
+   * - N diffusion to n-well
+     - 0.34
+     - ``ndiff_to_nwell``
+     - 0.34
+   * - n-well enclosure of P diffusion
+     - 0.18
+     - ``nwell_over_pdiff``
+     - 0.335
+
+The kit's KLayout deck does not check licon.9 against a drawn implant. The
+generator therefore computes the three contact distances
+(``template::contact_clearances``) and refuses to build any cell when one falls
+short (``template::check_contact_row``), and a unit test holds them.
+
+PMOS devices are drawn without gencell's poly contacts (topc 0, botc 0), and the
+cell runs their poly down to the contact row. Gencell draws the poly contacts of a
+folded device whose L is below 0.26 (``foot_l_interleaved`` in
+``gen/cells/foot.tcl``) on alternate ends of its fingers, whatever topc and
+botc say. A folded PMOS at the
+minimum length is therefore drawn as parallel single-finger devices, and a
+folded NMOS at such a length keeps its contacts below the diffusion and uses
+the raised band below.
+
+Device bands
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 22 28
+
+   * - device
+     - y range
+     - variable
+   * - NMOS
+     - 0.30 to 2.05
+     - ``nmos_bottom``, ``nmos_top``
+   * - folded NMOS with gate contacts below its diffusion
+     - 0.55 to the top of the NMOS band
+     - ``nmos_bottom_folded``
+   * - PMOS
+     - 2.725 to 5.14
+     - ``pmos_bottom``, ``pmos_top``
+
+An NMOS diffusion ends at the top of its band and a PMOS diffusion starts at
+the bottom of its band. The widest finger of either type is the height of its
+band. Logic pull-ups are pfet_01v8_hvt, which the HVTP hint covers, and
+pull-downs are nfet_01v8. Gencell draws a device's own n-well 0.31 below a PMOS
+diffusion, which ends at 2.415, above the frame's n-well edge.
+
+Pins and side clearances
+------------------------
+
+Signal pins are li1 rectangles on vertical tracks at x = 0.23 + 0.46 j
+(``pin_offset``, ``template::pin_track``). Drawn shapes keep the clearances
+below from the left and right cell edges. The rails, the VVSS track and the
+layers of the previous section run full width and are exempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - layer
+     - clearance
+     - variable
+   * - diffusion
+     - 0.135
+     - ``edge_diff``
+   * - poly
+     - 0.105
+     - ``edge_poly``
+   * - li1
+     - 0.085
+     - ``edge_li``
+   * - met1
+     - 0.07
+     - ``edge_met1``
+
+Supplies
+--------
+
+Every cell has the supply pins VPWR, VSS and VVSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - pin
+     - drawn as
+     - body joined through the row's taps
+   * - VPWR
+     - the met1 rail on the top edge
+     - the n-well
+   * - VSS
+     - the met1 rail on the bottom edge
+     - the substrate
+   * - VVSS
+     - the met2 track
+     - none
+
+VPWR and VSS are joined ports. Inside a cell the rail and the n-well or
+substrate are separate pieces that carry the same label, and the row joins them
+through its taps. Only the tap contains well and substrate contacts. PMOS
+bodies are the n-well and NMOS bodies are the substrate in every cell, gated
+cells included. Gated cells tie their NMOS sources to VVSS, and always-on cells
+tie them to VSS. VVSS never touches the substrate.
+
+Tap cell
+--------
+
+The tap is one site wide (``tap_sites``). It holds a ptap on the VSS side and an
+ntap on the VPWR side, both on the first pin track, and ties each to its rail
+with li1 and an mcon. Its implants are the reverse of the frame's, and its
+n-well is wider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - layer
+     - extent
+     - variable
+   * - PSDM
+     - the bottom edge to 2.22
+     - ``tap_implant_gap``
+   * - NSDM
+     - 2.98 to the top edge
+     - ``tap_implant_gap``
+   * - n-well
+     - the frame's extent in y, reaching 0.04 past each side
+     - ``tap_nwell_overhang``
+
+Both implants stop 0.38 short of the frame's implant edge, the minimum NSDM and
+PSDM spacing. When they met at that edge, the NSDM of a neighbour touched the
+tap's NSDM at a single corner point, and likewise the PSDM, which the KLayout
+deck reported as nsdm.1, nsdm.2, psdm.1 and psdm.2 errors. The ptap and ntap
+sit 0.125 inside their implants.
+
+The n-well overhang makes the well enclose the ntap by 0.18 at the end of a
+row, where no neighbour's well continues it. Without it Magic reported
+diff/tap.10.
+
+Footer
+------
+
+A footer connects VVSS to VSS when its gate G is high. It is one nfet_01v8 of
+N fingers with its drains on VVSS and its sources on VSS. The parameters and
+their limits are variables of ``gen/cells/foot.tcl``, and the generator stops
+with a message and writes no file when one is out of range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 40 26
+
+   * - parameter
+     - foot_xN
+     - range
+     - variables
+   * - fingers
+     - N
+     - 1 or more, within the gap between taps
+     -
+   * - W per finger
+     - 1.50
+     - 0.42 up to 1.50 with gate contacts below the diffusion, and up to 1.75
+       otherwise, on a 0.01 grid
+     - ``foot_w_min``, ``foot_w_max_strapped``, ``foot_w_max``
+   * - L
+     - 0.15
+     - 0.15 to 1.00, on a 0.01 grid
+     - ``foot_l_min``, ``foot_l_max``
+
+The two W limits are the heights of the folded and the normal NMOS bands. A
+single finger, or a footer whose L is at or above the length named in
+`Gate contact row`_, has gate contacts only above its diffusion, which ends at
+the top of the NMOS band.
+
+A folded footer below that length has gate contacts on both ends and uses the
+folded NMOS band. It has two gate straps on li1, one along the top contacts
+centred on y = 2.325 and one along the bottom contacts centred on y = 0.275.
+They are joined by a vertical li1 run on the first pin track right of the last
+contact column, and that run is the G pin. The lower strap blocks li1 below the
+diffusion, so the sources reach the VSS rail on met1. The NPC of the lower
+contacts is drawn from the bottom edge to 0.09 below the diffusion.
+
+Each drain column reaches VVSS through an mcon, met1 and two via1 cuts. Inside a
+footer the VVSS met2 is widened to 0.58 over the span of the drain columns, and
+only the track reaches the cell edges. The extra cut and metal are there
+because a wide footer's current is limited by its VVSS metal rather than by its
+on-resistance.
+
+At the default W and L, foot_x4 is 7 sites wide, foot_x16 is 19 sites wide, and
+the widest footer that fits between two taps has 54 fingers.
+
+Latch-up and taps
+-----------------
+
+The kit requires every diffusion to lie within 15 um of a tap of its own well
+(rules LU.2 and LU.3). Taps are separate cells. Every row holds a tap at each
+end, and tap centres are at most 27.6 um (``tap_pitch``) apart, so no point of a
+cell is more than 13.8 um from a tap. A cell must fit between two taps, which
+limits it to 59 sites (``template::sites_between_taps``). A larger footer drive
+is built as several footers side by side.

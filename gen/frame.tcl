@@ -1,0 +1,87 @@
+# cell frame: rails, n-well, implant and marker hints, the VVSS track, supply pins, boundary
+
+namespace eval frame {}
+
+proc frame::width {sites} {
+    return [expr {$sites * $template::site_width}]
+}
+
+proc frame::hint {name rects} {
+    set values {}
+    foreach r $rects {
+        foreach v $r {
+            lappend values [route::i $v]
+        }
+    }
+    property MASKHINTS_$name $values
+}
+
+# draw the frame of a cell `sites` wide; kind is core, tap or spacer
+proc frame::draw {sites {kind core}} {
+    set w [width $sites]
+    set h $template::cell_height
+    set r [expr {$template::rail_width / 2.0}]
+    set vy $template::vvss_y
+    set vh [expr {$template::vvss_width / 2.0}]
+    set edge $template::implant_edge
+
+    route::m1 0 [expr {-$r}] $w $r
+    route::m1 0 [expr {$h - $r}] $w [expr {$h + $r}]
+    route::m2 0 [expr {$vy - $vh}] $w [expr {$vy + $vh}]
+    if {$kind eq "tap"} {
+        set over $template::tap_nwell_overhang
+        set gap $template::tap_implant_gap
+        route::rect nwell [expr {-$over}] $template::nwell_bottom [expr {$w + $over}] $template::nwell_top
+        hint PSDM [list [list 0 0 $w [expr {$edge - $gap}]]]
+        hint NSDM [list [list 0 [expr {$edge + $gap}] $w $h]]
+    } else {
+        route::rect nwell 0 $template::nwell_bottom $w $template::nwell_top
+        hint NSDM [list [list 0 0 $w $edge]]
+        hint PSDM [list [list 0 $edge $w $h]]
+    }
+    hint HVTP [list [list 0 $template::hvtp_bottom $w $h]]
+    npc_bands $sites {}
+
+    route::pin VSS metal1 0 [expr {-$r}] $w $r bidirectional ground
+    route::pin VPWR metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] bidirectional power
+    route::pin VVSS metal2 0 [expr {$vy - $vh}] $w [expr {$vy + $vh}] bidirectional ground
+
+    property FIXED_BBOX [list 0 0 [route::i $w] [route::i $h]]
+    property LEFsite $template::site_name
+    property LEFsymmetry "X Y"
+    switch -- $kind {
+        tap {property LEFclass "CORE WELLTAP"}
+        spacer {property LEFclass "CORE SPACER"}
+        default {property LEFclass CORE}
+    }
+}
+
+# NPC across the full width on the contact row, and on any other band a cell's poly contacts need
+proc frame::npc_bands {sites extra} {
+    set w [width $sites]
+    set bands [list [list 0 $template::npc_bottom $w $template::npc_top] \
+        [list 0 0 $w $template::npc_edge_top]]
+    foreach band $extra {
+        lassign $band y1 y2
+        lappend bands [list 0 $y1 $w $y2]
+    }
+    hint NPC $bands
+}
+
+# order the ports as the schematic's subcircuit line
+proc frame::order_ports {names} {
+    set index 1
+    foreach name $names {
+        port $name index $index
+        incr index
+    }
+}
+
+# n-well and substrate pieces of a cell without taps, labelled with the supplies that the row's taps give them
+proc frame::body_labels {sites} {
+    set w [width $sites]
+    set x [expr {$w / 2.0}]
+    route::pin VPWR nwell [expr {$x - 0.085}] 4.0 [expr {$x + 0.085}] 4.17 bidirectional power
+    route::rect pwell [expr {$x - 0.085}] 0.1 [expr {$x + 0.085}] 0.27
+    route::pin VSS pwell [expr {$x - 0.085}] 0.1 [expr {$x + 0.085}] 0.27 bidirectional ground
+}

@@ -1,0 +1,33 @@
+# deepfooter
+
+deepfooter is a SKY130 standard-cell library for power gating with several sleep modes. A footer
+switch connects the virtual ground VVSS of a gated row to the true ground VSS, and its gate is driven
+to one of four levels, one per mode, as in "Power Gating with Multiple Sleep Modes". Every cell is
+generated in Tcl by Magic 8.3 from the sky130A device generators.
+
+| cell | function |
+|---|---|
+| tap | ptap to VSS and ntap to VPWR, one site wide |
+| inv_x1 | gated inverter, NMOS source on VVSS |
+| foot_x4, foot_x16 | footer switches of 4 and 16 fingers of nfet_01v8, W 1.50 um, L 0.15 um |
+
+The cell template is described in doc/template.rst, and the design review in doc/design_review.rst.
+Items that are not built or not met yet are listed in signoff/pending.
+
+## Building
+
+    make                 # every cell's layout, LEF and schematic views into build/
+    make check           # unit tests, then the sign-off run
+    make update          # copy the views just built over the committed ones in lef/ and cells/
+    make foot FINGERS=24 W=1.20 L=0.25 NAME=foot_n24_w120_l25
+
+The build needs Magic, Netgen, KLayout and ngspice on PATH and the sky130A kit under `$PDK_ROOT`.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which `make check` runs as
+`signoff run signoff/deepfooter.toml`. Its last line is the verdict, and only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
+signoff/pending.
+
+`make check` is the test command, and `.ci/run` calls it.
