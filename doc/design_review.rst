@@ -171,7 +171,10 @@ abutment, lvs, pex, lef and original checks.
      - The fix goes into an always-on isolation cell (NAND or AND with an
        enable, sources on VSS) that draws no static current at any VVSS level
        on its data input, and into its use on chain32's out port.
-     - Not built yet. The case stands on the pending list
+     - The case holds. ``ngspice -b study/probes/snore_output.sp`` (extracted
+       inv_x1 with its output low, read by the kit's inv_1, tt, 85 C) gives
+       4.5 pA in the receiver with VVSS at 0 V and 9.4 uA with VVSS at
+       0.90 V. Not built yet, so the case stands on the pending list
        (plan:cell:isolation, plan:block:isolation) until the isolation cell
        and the routed block carry it.
    * - B2
@@ -183,7 +186,9 @@ abutment, lvs, pex, lef and original checks.
      - The fix goes into the Liberty pin attributes, which mark these pins
        analog, and into the block's flow, which sets dont_touch on their nets
        and stops if one of them carries a buffer.
-     - Not built yet. The case stands on the pending list
+     - The case holds. ``ngspice -b study/probes/buffered_bias.sp`` (the
+       kit's buf_4 on a V2 of 0.25 V, tt, 85 C) drives its output to 8 nV.
+       Not built yet, so the case stands on the pending list
        (plan:liberty:analog_pins, plan:block:dont_touch) until the
        characteriser and the routed block carry it.
    * - B3
