@@ -1,7 +1,7 @@
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH := tclsh
 
-CELLS := tap inv_x1 foot_x4 foot_x16
+CELLS := tap inv_x1 modesel4 foot_x4 foot_x16
 FOOTERS := $(filter foot_x%,$(CELLS))
 GEN := $(wildcard gen/*.tcl gen/cells/*.tcl)
 
@@ -47,7 +47,7 @@ update: views
 	cp $(CELLS:%=build/lef/%.lef) build/lef/dfcore.lef lef/
 	cp $(CDL) cells/
 
-test:
+test: cells
 	$(TCLSH) tests/run.tcl
 
 check: all

@@ -203,12 +203,15 @@ abutment, lvs, pex, lef and original checks.
      - Not built yet. The case stands on the pending list
        (plan:liberty:coarse_grain) until the characteriser carries it.
    * - L1
-     - The tap's implants met the neighbours' at the frame's implant edge,
-       and NSDM and PSDM corners of the tap and its neighbours touched at a
-       point (KLayout nsdm.1, nsdm.2, psdm.1 and psdm.2).
+     - The tap's implants met the neighbours' at the frame's implant edge, and
+       NSDM and PSDM corners of the tap and its neighbours touched at a point
+       (KLayout nsdm.1, nsdm.2, psdm.1 and psdm.2). A second layout that
+       stopped the tap's implants short of the rails failed the same way
+       where taps stood on a diagonal in neighbouring rows.
      - high
-     - The tap's PSDM and NSDM stop 0.38 um short of the implant edge.
-     - drc and abutment checks of ``signoff run``.
+     - The ptap and ntap sit on islands of the opposite implant, ringed above
+       and below by bands of the frame's implant 0.38 um tall.
+     - drc and abutment checks of ``signoff run``; unit test layers_tap_islands.
    * - L2
      - At the end of a row the tap's ntap was not enclosed by n-well by
        0.18 um (Magic diff/tap.10).
@@ -222,3 +225,20 @@ abutment, lvs, pex, lef and original checks.
      - high
      - Every cell draws NPC along its bottom edge up to 0.27 um.
      - drc and abutment checks of ``signoff run``.
+   * - L4
+     - Magic 8.3.629 dropped all but the first rectangle of some mask hints,
+       so the tap lost its implant islands and most cells their NPC strip,
+       while drc and abutment still passed on the cells built at that time.
+     - high
+     - Every mask hint is set twice, after the cell's last device is made.
+     - Unit tests layers_logic_cell_bands, layers_tap_islands and
+       layers_footer_npc_to_the_edge read the bands back from the GDS.
+   * - L5
+     - A folded device at L 0.15 um (nf above 1) gets poly contacts on
+       alternate ends, so modesel4 could not share diffusion between fingers
+       with one contact row.
+     - low
+     - modesel4 is built from single-finger devices, 1.00 um apart, with the
+       gates of a transmission gate's NMOS and the other gate's PMOS on one
+       poly where their select signals agree.
+     - drc, abutment and lvs of modesel4.

@@ -73,7 +73,10 @@ Wells, implants and markers
 
 Every layer in this table is drawn across the full cell width, the n-well as a
 rectangle and the others as Magic mask hints (``MASKHINTS_NSDM``,
-``MASKHINTS_PSDM``, ``MASKHINTS_HVTP`` and ``MASKHINTS_NPC``). Abutted cells
+``MASKHINTS_PSDM``, ``MASKHINTS_HVTP`` and ``MASKHINTS_NPC``). Magic 8.3.629
+drops all but the first rectangle of some mask hints when they are first set,
+so the generator sets every hint twice, after the cell's last device is made,
+and a unit test reads the bands back from each cell's GDS. Abutted cells
 therefore share one edge on each layer, and no notch or narrow gap can appear
 between them. The n-well reaches past the top edge to merge with the well of a
 row flipped about VPWR. The tap cell is the one exception to these extents
@@ -227,31 +230,45 @@ Tap cell
 
 The tap is one site wide (``tap_sites``). It holds a ptap on the VSS side and an
 ntap on the VPWR side, both on the first pin track, and ties each to its rail
-with li1 and an mcon. Its implants are the reverse of the frame's, and its
-n-well is wider.
+with li1 and an mcon. The ptap sits on an island of PSDM in the frame's NSDM,
+and the ntap on an island of NSDM in the frame's PSDM. Each island is ringed
+above and below by a band of the frame's own implant 0.38 tall
+(``tap_implant_band``), the minimum NSDM and PSDM width and spacing, and runs
+to both side edges, where it abuts the neighbours' opposite implant.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 50 28
 
-   * - layer
-     - extent
-     - variable
-   * - PSDM
-     - the bottom edge to 2.22
-     - ``tap_implant_gap``
-   * - NSDM
-     - 2.98 to the top edge
-     - ``tap_implant_gap``
-   * - n-well
-     - the frame's extent in y, reaching 0.04 past each side
-     - ``tap_nwell_overhang``
+   * - y range
+     - implant
+     - holds
+   * - 0 to 0.38
+     - NSDM
+     - band
+   * - 0.38 to 2.22
+     - PSDM
+     - ptap, 0.505 to 2.095
+   * - 2.22 to 2.60
+     - NSDM
+     - band
+   * - 2.60 to 2.98
+     - PSDM
+     - band
+   * - 2.98 to 5.06
+     - NSDM
+     - ntap, 3.105 to 4.935
+   * - 5.06 to 5.44
+     - PSDM
+     - band
 
-Both implants stop 0.38 short of the frame's implant edge, the minimum NSDM and
-PSDM spacing. When they met at that edge, the NSDM of a neighbour touched the
-tap's NSDM at a single corner point, and likewise the PSDM, which the KLayout
-deck reported as nsdm.1, nsdm.2, psdm.1 and psdm.2 errors. The ptap and ntap
-sit 0.125 inside their implants.
+With these bands the tap meets every neighbour, and every flipped row above or
+below, with the frame's implants at its edges, so no corner of NSDM or PSDM can
+touch a like implant at a single point. Two earlier tap layouts failed the
+abutment check in that way (KLayout nsdm.1, nsdm.2, psdm.1 and psdm.2): one
+whose implants met the frame's at 2.60, and one whose implants stopped short
+of the rails, which left the corner to the neighbours' PSDM when taps stood on
+a diagonal in neighbouring rows.
 
 The n-well overhang makes the well enclose the ntap by 0.18 at the end of a
 row, where no neighbour's well continues it. Without it Magic reported

@@ -2,7 +2,7 @@
 #   CELL=foot_x4 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc gen/build.tcl
 
 set gen_dir [file dirname [file normalize [info script]]]
-foreach part {template route devices frame cells/tap cells/inv cells/foot} {
+foreach part {template route devices frame cells/logic cells/tap cells/inv cells/foot cells/modesel4} {
     source [file join $gen_dir $part.tcl]
 }
 
@@ -10,6 +10,7 @@ namespace eval build {
     variable fixed {
         tap    {tap {}}
         inv_x1 {inv {wn 0.65 wp 1.00}}
+        modesel4 {modesel4 {}}
     }
 }
 
@@ -73,6 +74,7 @@ proc build::run {name env out} {
         cellname create $name
         load $name
         cells::$family $params
+        frame::apply_hints
         select top cell
         cellname filepath $name $work
         save

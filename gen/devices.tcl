@@ -2,6 +2,7 @@
 
 namespace eval devices {
     variable workdir ""
+    variable made [dict create]
     variable generators {
         nfet sky130::sky130_fd_pr__nfet_01v8
         pfet sky130::sky130_fd_pr__pfet_01v8_hvt
@@ -79,6 +80,15 @@ proc devices::merge {rectlist} {
 
 # make a device subcell and return its geometry, relative to its origin
 proc devices::make {kind w l nf args} {
+    variable made
+    set key [list $kind $w $l $nf {*}$args]
+    if {![dict exists $made $key]} {
+        dict set made $key [make_new $kind $w $l $nf {*}$args]
+    }
+    return [dict get $made $key]
+}
+
+proc devices::make_new {kind w l nf args} {
     variable workdir
     variable generators
     variable gate_layers

@@ -1,19 +1,35 @@
 # cell frame: rails, n-well, implant and marker hints, the VVSS track, supply pins, boundary
 
-namespace eval frame {}
+namespace eval frame {
+    variable hints [dict create]
+}
 
 proc frame::width {sites} {
     return [expr {$sites * $template::site_width}]
 }
 
+# mask hints are collected while a cell is drawn and written once it is finished
 proc frame::hint {name rects} {
-    set values {}
-    foreach r $rects {
-        foreach v $r {
-            lappend values [route::i $v]
+    variable hints
+    dict set hints $name $rects
+}
+
+# magic 8.3.629 drops all but the first rectangle of some mask hints when they are first
+# set, depending on what was set before, so every hint is set in two passes, after the
+# last device subcell is made
+proc frame::apply_hints {} {
+    variable hints
+    foreach pass {1 2} {
+        dict for {name rects} $hints {
+            set values {}
+            foreach r $rects {
+                foreach v $r {
+                    lappend values [route::i $v]
+                }
+            }
+            property MASKHINTS_$name $values
         }
     }
-    property MASKHINTS_$name $values
 }
 
 # draw the frame of a cell `sites` wide; kind is core, tap or spacer
@@ -30,10 +46,12 @@ proc frame::draw {sites {kind core}} {
     route::m2 0 [expr {$vy - $vh}] $w [expr {$vy + $vh}]
     if {$kind eq "tap"} {
         set over $template::tap_nwell_overhang
-        set gap $template::tap_implant_gap
         route::rect nwell [expr {-$over}] $template::nwell_bottom [expr {$w + $over}] $template::nwell_top
-        hint PSDM [list [list 0 0 $w [expr {$edge - $gap}]]]
-        hint NSDM [list [list 0 [expr {$edge + $gap}] $w $h]]
+        set b $template::tap_implant_band
+        hint NSDM [list [list 0 0 $w $b] [list 0 [expr {$edge - $b}] $w $edge] \
+            [list 0 [expr {$edge + $b}] $w [expr {$h - $b}]]]
+        hint PSDM [list [list 0 $b $w [expr {$edge - $b}]] [list 0 $edge $w [expr {$edge + $b}]] \
+            [list 0 [expr {$h - $b}] $w $h]]
     } else {
         route::rect nwell 0 $template::nwell_bottom $w $template::nwell_top
         hint NSDM [list [list 0 0 $w $edge]]

@@ -20,8 +20,10 @@ namespace eval template {
     # the tap's n-well reaches past its sides, to enclose the ntap by 0.18 at a row's end
     variable tap_nwell_overhang 0.04
     variable implant_edge 2.60
-    # the tap's implants stop short of the row's edge, so that no corner of NSDM meets NSDM
-    variable tap_implant_gap 0.38
+    # the tap's ptap and ntap sit on islands of the opposite implant, each ringed by a band of
+    # the frame's own implant as wide as the implant width rule, so that no corner of NSDM or
+    # PSDM meets a like implant at a point, whatever stands beside, above or below the tap
+    variable tap_implant_band 0.38
     variable hvtp_bottom 2.545
     variable npc_bottom 2.215
     variable npc_top 2.585

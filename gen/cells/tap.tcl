@@ -10,15 +10,17 @@ proc cells::tap {params} {
     set h $template::cell_height
     set edge $template::edge_li
 
-    # ptap and ntap 0.125 inside their implants
-    set ptop [expr {$template::implant_edge - $template::tap_implant_gap - 0.125}]
-    route::rect psubdiff $x1 0.30 $x2 $ptop
-    route::rect psubdiffcont $x1 0.42 $x2 [expr {$ptop - 0.12}]
+    # ptap and ntap 0.125 inside their implant islands
+    set b $template::tap_implant_band
+    set pbottom [expr {$b + 0.125}]
+    set ptop [expr {$template::implant_edge - $b - 0.125}]
+    route::rect psubdiff $x1 $pbottom $x2 $ptop
+    route::rect psubdiffcont $x1 [expr {$pbottom + 0.12}] $x2 [expr {$ptop - 0.12}]
     route::li $x1 $edge $x2 [expr {$ptop - 0.04}]
     route::mcon $x1 0.15 $x2 0.32
 
-    set nbottom [expr {$template::implant_edge + $template::tap_implant_gap + 0.125}]
-    set ntop 5.20
+    set nbottom [expr {$template::implant_edge + $b + 0.125}]
+    set ntop [expr {$h - $b - 0.125}]
     route::rect nsubdiff $x1 $nbottom $x2 $ntop
     route::rect nsubdiffcont $x1 [expr {$nbottom + 0.12}] $x2 [expr {$ntop - 0.12}]
     route::li $x1 [expr {$nbottom + 0.04}] $x2 [expr {$h - $edge}]

@@ -1,0 +1,76 @@
+# logic columns: one NMOS under one PMOS on a shared gate, contacted on the contact row
+
+namespace eval cells {}
+
+# N and P single-finger devices centred on gate_x, one poly through the contact row, and
+# the gate's licon beside the gate on `side`; returns the contact columns and the licon
+proc cells::column {gate_x wn wp side} {
+    set l 0.15
+    set n [devices::make nfet $wn $l 1 topc 0 botc 0]
+    set p [devices::make pfet $wp $l 1 topc 0 botc 0]
+    set half [expr {([lindex [dict get $n diff] 2] - [lindex [dict get $n diff] 0]) / 2.0}]
+    set n [devices::place $n [expr {$gate_x - $half}] [expr {$template::nmos_top - $wn}]]
+    set p [devices::place $p [expr {$gate_x - $half}] $template::pmos_bottom]
+
+    lassign [lindex [dict get $n gates] 0] gx1 - gx2
+    route::poly $gx1 $template::nmos_top $gx2 $template::pmos_bottom
+    set licon [gate_pad $gx1 $gx2 $side]
+
+    lassign [dict get $n contacts] n_left n_right
+    lassign [dict get $p contacts] p_left p_right
+    return [dict create x $gate_x n_left $n_left n_right $n_right \
+        p_left $p_left p_right $p_right licon $licon]
+}
+
+# poly and licon of a gate contact on the contact row, 0.04 beside the gate, with li1 over it
+proc cells::gate_pad {gx1 gx2 side} {
+    set y $template::contact_row_y
+    set c $template::licon_size
+    set y1 [expr {$y - $c / 2.0}]
+    set y2 [expr {$y + $c / 2.0}]
+    if {$side eq "left"} {
+        set cx2 [expr {$gx1 - 0.04}]
+        set cx1 [expr {$cx2 - $c}]
+        route::poly [expr {$cx1 - 0.08}] [expr {$y1 - 0.05}] $gx2 [expr {$y2 + 0.05}]
+    } elseif {$side eq "right"} {
+        set cx1 [expr {$gx2 + 0.04}]
+        set cx2 [expr {$cx1 + $c}]
+        route::poly $gx1 [expr {$y1 - 0.05}] [expr {$cx2 + 0.08}] [expr {$y2 + 0.05}]
+    } else {
+        error "gate contact side '$side' is neither left nor right"
+    }
+    route::rect polycont $cx1 $y1 $cx2 $y2
+    route::li [expr {$cx1 - 0.08}] $y1 [expr {$cx2 + 0.08}] $y2
+    return [list $cx1 $y1 $cx2 $y2]
+}
+
+# li1 from a contact column down to the VSS rail, or up to the VPWR rail, with its mcon
+proc cells::to_vss {column} {
+    lassign $column x1 y1 x2
+    set e $template::edge_li
+    route::li $x1 $e $x2 [expr {$y1 + 0.01}]
+    route::mcon $x1 0.15 $x2 0.32
+}
+
+proc cells::to_vpwr {column} {
+    lassign $column x1 - x2 y2
+    set h $template::cell_height
+    route::li $x1 [expr {$y2 - 0.01}] $x2 [expr {$h - $template::edge_li}]
+    route::mcon $x1 [expr {$h - 0.32}] $x2 [expr {$h - 0.15}]
+}
+
+# li1 joining two contact columns across the gap between two devices
+proc cells::join_columns {left right} {
+    lassign $left x1 y1
+    lassign $right - - x2 y2
+    route::li $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
+}
+
+# li1 from a column to a pin track beside it, labelled as the pin
+proc cells::li_pin {name column track class use} {
+    lassign $column x1 y1 x2 y2
+    set t1 [expr {$track - 0.085}]
+    set t2 [expr {$track + 0.085}]
+    route::li [expr {min($x1, $t1)}] [expr {$y1 - 0.08}] [expr {max($x2, $t2)}] [expr {$y2 + 0.08}]
+    route::pin $name locali $t1 [expr {$y1 - 0.08}] $t2 [expr {$y2 + 0.08}] $class $use
+}

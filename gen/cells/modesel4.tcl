@@ -1,0 +1,195 @@
+# modesel4: always-on selector of the footer gate level
+#   VG = S1 ? (S0 ? VDD : V2) : (S0 ? V1 : 0)
+# two inverters make S0B and S1B; ML = S0 ? V1 : 0 and MH = S0 ? VDD : V2 come from a
+# transmission gate and one rail device each, and a pair of transmission gates picks ML or MH
+
+namespace eval cells {
+    # gate signal, N width, P width and contact side of each column, left to right
+    variable modesel4_columns {
+        {S0  0.65 1.00 left}
+        {S0  1.00 2.00 left}
+        {S0B 1.00 2.00 left}
+        {S0B 1.00 2.00 right}
+        {S1  1.00 2.00 left}
+        {S1B 1.00 2.00 right}
+        {S1  0.65 1.00 right}
+    }
+    variable modesel4_pitch 1.00
+}
+
+proc cells::modesel4 {params} {
+    variable modesel4_columns
+    variable modesel4_pitch
+    set sites 16
+    frame::draw $sites
+    frame::body_labels $sites
+
+    set x [template::pin_track 1]
+    set i 1
+    foreach spec $modesel4_columns {
+        lassign $spec signal wn wp side
+        set col($i) [column $x $wn $wp $side]
+        set x [expr {$x + $modesel4_pitch}]
+        incr i
+    }
+    foreach i {1 2 3 4 5 6 7} {
+        foreach key {n_left n_right p_left p_right licon} {
+            set $key$i [dict get $col($i) $key]
+        }
+        set g$i [dict get $col($i) x]
+    }
+
+    # columns of each device, as in the schematic
+    #   1: N VSS|S0B  P VPWR|S0B    gate S0
+    #   2: N V1|ML    P V2|MH       gate S0
+    #   3: N ML|VSS   P MH|VPWR     gate S0B
+    #   4: N V2|MH    P V1|ML       gate S0B
+    #   5: N MH|VG    P ML|VG       gate S1
+    #   6: N VG|ML    P VG|MH       gate S1B
+    #   7: N S1B|VSS  P S1B|VPWR    gate S1
+
+    # rails
+    foreach column [list $n_left1 $n_right3 $n_right7] {
+        to_vss $column
+    }
+    foreach column [list $p_left1 $p_right3 $p_right7] {
+        to_vpwr $column
+    }
+
+    # inverter outputs through the contact row
+    join_columns $n_right1 $p_right1
+    join_columns $n_left7 $p_left7
+
+    # nets shared by neighbouring columns, over the gap between their diffusions
+    join_columns $n_right2 $n_left3
+    join_columns $p_right2 $p_left3
+    join_columns $n_right4 $n_left5
+    join_columns $p_right4 $p_left5
+    join_columns $n_right5 $n_left6
+    lassign $n_right5 vx1 vy1
+    lassign $p_left6 - - vx2 vy2
+    route::li $vx1 [expr {$vy1 - 0.08}] $vx2 [expr {$vy2 + 0.08}]
+
+    # routing tracks, in y
+    set row $template::contact_row_y
+    set cross 1.80
+    set ml_low 1.19
+    set select 3.10
+    set mh_high 3.495
+    set v1_high 3.89
+    set ml_high 4.285
+    set v2_high 4.68
+
+    set x_ml [expr {($g2 + $g3) / 2.0}]
+    set x_mh [expr {($g4 + $g5) / 2.0}]
+    set x_v1 [centre $n_left2]
+    set x_v2 [centre $n_left4]
+
+    # S0: both S0 gates on met1 along the contact row
+    set s0_a [centre $licon1]
+    set s0_b [centre $licon2]
+    contact $s0_a $row
+    contact $s0_b $row
+    hwire $row $s0_a $s0_b
+
+    # S0B: inverter output up to the select track, down to both S0B gates
+    set s0b_out [centre $n_right1]
+    contact $s0b_out $select
+    set s0b_a [centre $licon3]
+    set s0b_b [centre $licon4]
+    hwire $select $s0b_out $s0b_b
+    foreach xg [list $s0b_a $s0b_b] {
+        contact $xg $row
+        vwire $xg $row $select
+    }
+
+    # S1: both S1 gates over the select track
+    set s1_a [centre $licon5]
+    set s1_b [expr {[lindex $licon7 2] + 0.055}]
+    route::li [lindex $licon7 0] [lindex $licon7 1] [expr {$s1_b + 0.085}] [lindex $licon7 3]
+    hwire $select $s1_a $s1_b
+    foreach xg [list $s1_a $s1_b] {
+        contact $xg $row
+        vwire $xg $row $select
+    }
+
+    # S1B: inverter output to the S1B gate along the contact row
+    set s1b_out [centre $n_left7]
+    set s1b_gate [centre $licon6]
+    contact $s1b_out $row
+    contact $s1b_gate $row
+    hwire $row $s1b_gate $s1b_out
+
+    # ML: low side on met1, up to the high side over met2
+    contact $x_ml $ml_low
+    contact [centre $n_right6] $ml_low
+    hwire $ml_low $x_ml [centre $n_right6]
+    riser $x_ml $cross $ml_high
+    contact $x_mh $ml_high
+    hwire $ml_high $x_ml $x_mh
+
+    # MH: from the low side up, across to both high side columns
+    riser $x_mh $cross $mh_high
+    contact $x_ml $mh_high
+    contact [centre $p_right6] $mh_high
+    hwire $mh_high $x_ml [centre $p_right6]
+
+    # V1 and V2 cross from one column's NMOS to the other's PMOS
+    riser $x_v1 $cross $v1_high
+    contact [centre $p_left4] $v1_high
+    hwire $v1_high $x_v1 [centre $p_left4]
+    riser $x_v2 $cross $v2_high
+    contact [centre $p_left2] $v2_high
+    hwire $v2_high [centre $p_left2] $x_v2
+
+    # pins
+    set a1 [expr {[template::pin_track 0] - 0.085}]
+    lassign $licon1 cx1 cy1 cx2 cy2
+    route::li $a1 $cy1 $cx2 $cy2
+    route::pin S0 locali $a1 $cy1 [expr {$a1 + 0.17}] $cy2 input signal
+    set s1_track [template::pin_track 15]
+    lassign $licon7 cx1 cy1 cx2 cy2
+    route::li $cx1 $cy1 [expr {$s1_track + 0.085}] $cy2
+    route::pin S1 locali [expr {$s1_track - 0.085}] $cy1 [expr {$s1_track + 0.085}] $cy2 input signal
+    set pin_x [template::pin_track 7]
+    li_pin V1 $p_left4 $pin_x input signal
+    li_pin V2 $n_left4 $pin_x input signal
+    set vg_track [template::pin_track 11]
+    route::pin VG locali [expr {$vg_track - 0.085}] 2.20 [expr {$vg_track + 0.085}] 2.60 output signal
+
+    frame::order_ports {S1 S0 V1 V2 VG VPWR VSS VVSS}
+    return $sites
+}
+
+proc cells::centre {rect} {
+    lassign $rect x1 - x2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# mcon on li1 at (x, y) with its met1 landing
+proc cells::contact {x y} {
+    set h [expr {$template::licon_size / 2.0}]
+    route::li [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    route::rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    route::m1 [expr {$x - $h - 0.06}] [expr {$y - $h - 0.03}] [expr {$x + $h + 0.06}] [expr {$y + $h + 0.03}]
+}
+
+# met1 wires between centre points, carried 0.07 past each end so that corners are square
+proc cells::hwire {y x1 x2} {
+    route::m1 [expr {min($x1, $x2) - 0.07}] [expr {$y - 0.07}] [expr {max($x1, $x2) + 0.07}] [expr {$y + 0.07}]
+}
+
+proc cells::vwire {x y1 y2} {
+    route::m1 [expr {$x - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {$x + 0.07}] [expr {max($y1, $y2) + 0.07}]
+}
+
+# li1 contact at (x, low) up to met1 at (x, high) over met2
+proc cells::riser {x low high} {
+    contact $x $low
+    foreach y [list $low $high] {
+        route::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        route::m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        route::m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    route::m2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $high
+}

@@ -1,0 +1,55 @@
+# ngspice runs for the unit tests: a bench deck wrapped with models, corner and cells
+
+namespace eval spice {}
+
+# figures printed as `name = number`; every name asked for must be there exactly once
+proc spice::figures {output names} {
+    set found [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            if {[lsearch -exact $names $name] < 0} {
+                continue
+            }
+            if {[dict exists $found $name]} {
+                error "figure $name printed twice"
+            }
+            if {![string is double -strict $value]} {
+                error "figure $name is '$value', not a number"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "figure $name not printed"
+        }
+    }
+    return $found
+}
+
+# the bench deck without its title line, after a header of our own
+proc spice::wrap {bench header} {
+    set f [open $bench r]
+    set lines [split [read $f] "\n"]
+    close $f
+    return [join [concat [list "* unit test run of $bench"] $header [lrange $lines 1 end]] "\n"]
+}
+
+proc spice::run {folder deck} {
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    set f [open $path w]
+    puts $f $deck
+    close $f
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "ngspice failed on $path: [string range $output end-600 end]"
+    }
+    if {[regexp -line {^.*Error.*$} $output line]} {
+        error "ngspice reported an error on $path: $line"
+    }
+    return $output
+}
+
+proc spice::models {corner} {
+    return [list ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner"]
+}
