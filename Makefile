@@ -5,14 +5,19 @@ CELLS := tap inv_x1 modesel4 foot_x4 foot_x16
 FOOTERS := $(filter foot_x%,$(CELLS))
 GEN := $(wildcard gen/*.tcl gen/cells/*.tcl)
 
+CORNERS := tt_085C_1v80 ss_115C_1v60
+CHAR := $(wildcard char/*.tcl)
+
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dfcore.lef
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(FOOTERS:%=build/cdl/%.cdl)
+LIB := $(CORNERS:%=build/lib/deepfooter_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells views update foot test check clean
+.PHONY: all cells views char update foot test check clean
 .DELETE_ON_ERROR:
 
-all: cells views
+all: cells views char
 
 cells: $(GDS)
 
@@ -33,6 +38,28 @@ build/cdl/foot_x%.cdl: cells/schematic.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) cells/schematic.tcl foot_x$* $* 1.50 0.15 >$@
 
+# netlists with parasitics, as the sign-off command extracts and simulates them
+build/extracted/stamp: $(GDS) $(CELLS:%=cells/%.cdl) signoff/deepfooter.toml
+	signoff extract signoff/deepfooter.toml $(CELLS) >build/log/extract.log 2>&1 \
+		|| { cat build/log/extract.log; exit 1; }
+	touch $@
+
+# one ngspice run for each cell and corner
+define characterise
+build/char/$(1)/%.data: build/extracted/stamp $(CHAR)
+	$(TCLSH) char/run.tcl sim $$* $(1)
+
+build/lib/deepfooter_$(1).lib: $(CELLS:%=build/char/$(1)/%.data) $(CELLS:%=build/lef/%.lef)
+	$(TCLSH) char/run.tcl lib $(1) $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
+
+# Verilog delays from the typical corner
+$(VERILOG) &: build/lib/deepfooter_tt_085C_1v80.lib char/verilog.tcl char/cells.tcl
+	$(TCLSH) char/verilog.tcl build/lib/deepfooter_tt_085C_1v80.lib build/verilog
+
+char: $(LIB) $(VERILOG)
+
 # a footer at any drive: make foot FINGERS=24 W=1.20 L=0.25 NAME=foot_n24_w120_l25
 foot:
 	@test -n "$(NAME)" -a -n "$(FINGERS)" -a -n "$(W)" -a -n "$(L)" \
@@ -43,11 +70,13 @@ foot:
 	$(TCLSH) cells/schematic.tcl $(NAME) $(FINGERS) $(W) $(L) >build/cdl/$(NAME).cdl
 
 # copy the views just built over the committed ones
-update: views
+update: views char
 	cp $(CELLS:%=build/lef/%.lef) build/lef/dfcore.lef lef/
 	cp $(CDL) cells/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
-test: cells
+test: all
 	$(TCLSH) tests/run.tcl
 
 check: all

@@ -59,10 +59,11 @@ abutment, lvs, pex, lef and original checks.
        process for each of about 1,100 grid points would take over two hours
        of CPU.
      - high
-     - One ngspice process runs every grid point of a cell at one corner in a
-       ``.control`` loop, and processes run side by side by job count.
-     - Brought by the characteriser. The wall time of ``.ci/run``, reported
-       with each issue, must stay under 60 minutes on two cores.
+     - One ngspice process, with one thread, runs every grid point of a cell
+       at one corner in one ``.control`` block, and processes run side by
+       side by make's job count.
+     - char/run.tcl. The wall time of ``.ci/run`` is reported with each issue
+       and must stay under 60 minutes on two cores.
    * - R5
      - OpenROAD's tapcell staggers taps at twice the pitch in inner rows, adds
        no end taps and silently drops a tap whose site is taken. A footer in
@@ -183,25 +184,25 @@ abutment, lvs, pex, lef and original checks.
        0 and drives the footer gates to 0 V, which turns Sleep into Snore and
        loses state. LVS, the logic check and the modes bench all still pass.
      - high
-     - The fix goes into the Liberty pin attributes, which mark these pins
-       analog, and into the block's flow, which sets dont_touch on their nets
-       and stops if one of them carries a buffer.
+     - V1, V2 and VG of modesel4 and G of the footers are marked
+       ``is_analog : true`` in Liberty. The block's flow must still set
+       dont_touch on these nets and stop if one of them carries a buffer.
      - The case holds. ``ngspice -b study/probes/buffered_bias.sp`` (the
        kit's buf_4 on a V2 of 0.25 V, tt, 85 C) drives its output to 8 nV.
-       Not built yet, so the case stands on the pending list
-       (plan:liberty:analog_pins, plan:block:dont_touch) until the
-       characteriser and the routed block carry it.
+       The Liberty part is in lib/. The flow part stands on the pending list
+       (plan:block:dont_touch) until the routed block carries it.
    * - B3
-     - The footers are declared fine_grain, which describes a macro that
-       gates its own internal supply. A separate switch that gates other
-       cells' supply is coarse_grain with VVSS as an output pin, so a
-       power-aware tool cannot map a footer switch onto foot_x16.
+     - The footers were to be declared fine_grain, which describes a macro
+       that gates its own internal supply. A separate switch that gates
+       other cells' supply is coarse_grain with VVSS as an output pin, so a
+       power-aware tool could not map a footer switch onto foot_x16.
      - medium
-     - The fix goes into the footers' Liberty, declared coarse_grain with
-       VVSS an output and a dc_current table, keeping switch_function and
+     - The footers are declared coarse_grain, with VVSS an internal ground of
+       direction output and a dc_current table, keeping switch_function and
        pg_function.
-     - Not built yet. The case stands on the pending list
-       (plan:liberty:coarse_grain) until the characteriser carries it.
+     - liberty check of ``signoff run`` (OpenSTA and Yosys read the files);
+       unit test footer_figures_by_second_simulation holds the dc_current
+       table against the footer bench.
    * - L1
      - The tap's implants met the neighbours' at the frame's implant edge, and
        NSDM and PSDM corners of the tap and its neighbours touched at a point

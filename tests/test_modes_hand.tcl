@@ -1,3 +1,5 @@
+source tests/lib/spice.tcl
+
 # the Active-mode footer gate error of the modes bench against leakage times on-resistance
 
 test modes_active_error_by_hand {

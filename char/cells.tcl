@@ -1,0 +1,113 @@
+# cells, corners and grids of the characterisation
+
+namespace eval char {
+    variable corners {
+        tt_085C_1v80 {process tt vdd 1.80 temp 85}
+        ss_115C_1v60 {process ss vdd 1.60 temp 115}
+    }
+
+    # input transition (20 to 80 %, ns)
+    variable slews {0.01 0.04 0.12 0.35 1.0}
+
+    # kind: logic, switch or tap; ports in the schematic's order; supplies as pg_type and level
+    variable cells {
+        inv_x1 {
+            kind logic
+            ports {A Y VPWR VSS VVSS}
+            inputs {A}
+            outputs {Y {!A}}
+            pg {VPWR {primary_power vdd} VVSS {primary_ground 0} VSS {pwell 0}}
+            ground VVSS
+            loads {0.0005 0.002 0.005 0.012 0.03}
+        }
+        modesel4 {
+            kind logic
+            ports {S1 S0 V1 V2 VG VPWR VSS VVSS}
+            inputs {S1 S0 V1 V2}
+            outputs {VG {(S1&S0)|(S1&!S0&V2)|(!S1&S0&V1)}}
+            analog {V1 V2 VG}
+            pass {V1 V2}
+            pg {VPWR {primary_power vdd} VSS {primary_ground 0} VVSS {primary_ground 0}}
+            ground VSS
+            loads {0.002 0.01 0.03 0.08 0.2}
+        }
+        foot_x4 {
+            kind switch
+            ports {G VPWR VSS VVSS}
+            pg {VPWR {primary_power vdd} VSS {primary_ground 0} VVSS {internal_ground 0}}
+            ground VSS
+        }
+        foot_x16 {
+            kind switch
+            ports {G VPWR VSS VVSS}
+            pg {VPWR {primary_power vdd} VSS {primary_ground 0} VVSS {internal_ground 0}}
+            ground VSS
+        }
+        tap {
+            kind tap
+            ports {VPWR VSS VVSS}
+            pg {VPWR {primary_power vdd} VSS {primary_ground 0} VVSS {primary_ground 0}}
+            ground VSS
+        }
+    }
+}
+
+proc char::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "no characterisation entry for cell '$name'"
+    }
+    return [dict get $cells $name]
+}
+
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name'"
+    }
+    return [dict get $corners $name]
+}
+
+# value of a Liberty-style boolean function (& | ! and parentheses) for a dict of 0 and 1
+proc char::evaluate {function levels} {
+    set text $function
+    dict for {pin level} $levels {
+        set text [regsub -all "\\m$pin\\M" $text $level]
+    }
+    if {[regexp {[A-Za-z_]} $text]} {
+        error "function '$function' has a pin without a level: $text"
+    }
+    set text [string map {& && | ||} $text]
+    return [expr "($text) ? 1 : 0"]
+}
+
+# every state of the other inputs in which pin moves the output, with the sense of each
+proc char::side_states {cell pin output} {
+    set inputs [dict get $cell inputs]
+    set function [dict get [dict get $cell outputs] $output]
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set states {}
+    for {set code 0} {$code < (1 << [llength $others])} {incr code} {
+        set levels [dict create]
+        set bit [llength $others]
+        foreach other $others {
+            incr bit -1
+            dict set levels $other [expr {($code >> $bit) & 1}]
+        }
+        set low [evaluate $function [dict replace $levels $pin 0]]
+        set high [evaluate $function [dict replace $levels $pin 1]]
+        if {$low != $high} {
+            lappend states [list $levels [expr {$high ? "positive" : "negative"}]]
+        }
+    }
+    return $states
+}
+
+# one sense for an arc, or an error when its side states disagree
+proc char::arc_sense {states} {
+    set senses [lsort -unique [lmap state $states {lindex $state 1}]]
+    if {[llength $senses] != 1} {
+        error "arc is not unate: senses $senses"
+    }
+    return [lindex $senses 0]
+}

@@ -1,0 +1,283 @@
+# ngspice deck of one cell at one corner: every grid point in one .control block, so that
+# the kit's models are loaded once for the whole cell
+
+namespace eval char {
+    variable start 0.2
+    variable cap_slew 0.04
+}
+
+proc char::fmt {value} {
+    return [format %.6g $value]
+}
+
+# full ramp time of a straight ramp whose 20 to 80 % time is slew
+proc char::ramp {slew} {
+    return [expr {$slew / 0.6}]
+}
+
+# time held after each edge, long enough for the heaviest output to settle
+proc char::hold {slew load} {
+    return [expr {1.0 + 25.0 * $load + [ramp $slew]}]
+}
+
+proc char::deck {name corner_name netlist} {
+    set cell [cell $name]
+    set corner [corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set lines [list "* characterisation of $name at $corner_name" \
+        ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".option gmin=1e-15 abstol=1e-15" \
+        ".include \"$netlist\""]
+
+    # one source for each supply, each input, and a load on each output
+    set nodes {}
+    foreach port [dict get $cell ports] {
+        set node [string tolower $port]
+        if {[dict exists $cell pg $port]} {
+            set level [lindex [dict get $cell pg $port] 1]
+            set volts [expr {$level eq "vdd" ? $vdd : $level}]
+            lappend lines "vsup_$node $node 0 dc $volts"
+        } elseif {[lsearch -exact [inputs $cell] $port] >= 0} {
+            lappend lines "vin_$node $node 0 dc 0 pulse(0 0 0 1p 1p 1n 2n)"
+        } else {
+            lappend lines "cload_$node $node 0 1f"
+        }
+        lappend nodes $node
+    }
+    lappend lines "xdut [join $nodes] $name" ".control" "set noaskquit"
+
+    switch -- [dict get $cell kind] {
+        logic {
+            lappend lines {*}[leakage_blocks $cell $vdd]
+            lappend lines {*}[capacitance_blocks $cell $vdd]
+            lappend lines {*}[arc_blocks $cell $vdd]
+        }
+        switch {
+            lappend lines {*}[switch_blocks $cell $vdd]
+        }
+        default {
+            error "cell $name of kind [dict get $cell kind] has nothing to simulate"
+        }
+    }
+    lappend lines "echo \"result done\"" ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+proc char::inputs {cell} {
+    if {[dict get $cell kind] eq "switch"} {
+        return {G}
+    }
+    return [dict get $cell inputs]
+}
+
+# static level on an input source, for .op and for a transient
+proc char::hold_input {pin volts} {
+    set node [string tolower $pin]
+    set v [fmt $volts]
+    return [list "alter vin_$node dc = $v" "alter @vin_$node\[pulse\] = \[ $v $v 0 1p 1p 1 2 \]"]
+}
+
+# supply power of the sources that hold a supply above 0 V
+proc char::supply_power {cell vdd} {
+    set terms {}
+    dict for {port spec} [dict get $cell pg] {
+        if {[lindex $spec 1] eq "vdd"} {
+            lappend terms "-i(vsup_[string tolower $port]) * [fmt $vdd]"
+        }
+    }
+    return [join $terms " + "]
+}
+
+proc char::leakage_blocks {cell vdd} {
+    set inputs [dict get $cell inputs]
+    set lines {}
+    for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
+        set state ""
+        set bit [llength $inputs]
+        foreach pin $inputs {
+            incr bit -1
+            set level [expr {($code >> $bit) & 1}]
+            append state $level
+            lappend lines {*}[hold_input $pin [expr {$level * $vdd}]]
+        }
+        lappend lines "op" "let leak = [supply_power $cell $vdd]" "echo \"result leak $state \$&leak\""
+    }
+    return $lines
+}
+
+# charge into each input over a rise and a fall, every other input low and the outputs at their least load
+proc char::capacitance_blocks {cell vdd} {
+    variable start
+    variable cap_slew
+    set inputs [dict get $cell inputs]
+    set lines {}
+    set t [ramp $cap_slew]
+    set w 2.0
+    set mid [expr {$start + $t + $w}]
+    set stop [expr {$mid + $t + $w}]
+    foreach {output -} [dict get $cell outputs] {
+        lappend lines "alter cload_[string tolower $output] c = [fmt [expr {[lindex [dict get $cell loads] 0] * 1e-12}]]"
+    }
+    foreach pin $inputs {
+        foreach other $inputs {
+            if {$other ne $pin} {
+                lappend lines {*}[hold_input $other 0]
+            }
+        }
+        set node [string tolower $pin]
+        lappend lines "alter vin_$node dc = 0" \
+            "alter @vin_$node\[pulse\] = \[ 0 [fmt $vdd] [fmt ${start}e-9] [fmt ${t}e-9] [fmt ${t}e-9] [fmt ${w}e-9] 1 \]" \
+            "tran 1p [fmt ${stop}e-9] 0 2p" \
+            "meas tran charge_rise integ i(vin_$node) from=0 to=[fmt ${mid}e-9]" \
+            "meas tran charge_fall integ i(vin_$node) from=[fmt ${mid}e-9] to=[fmt ${stop}e-9]" \
+            "let cap_rise = abs(charge_rise) / [fmt $vdd]" \
+            "let cap_fall = abs(charge_fall) / [fmt $vdd]" \
+            "echo \"result cap $pin rise \$&cap_rise\"" \
+            "echo \"result cap $pin fall \$&cap_fall\""
+    }
+    return $lines
+}
+
+proc char::arc_blocks {cell vdd} {
+    variable slews
+    variable start
+    set lines {}
+    set passes [expr {[dict exists $cell pass] ? [dict get $cell pass] : {}}]
+    foreach {output -} [dict get $cell outputs] {
+        set out [string tolower $output]
+        foreach pin [dict get $cell inputs] {
+            set states [side_states $cell $pin $output]
+            if {[llength $states] == 0} {
+                continue
+            }
+            set sense [arc_sense $states]
+            set node [string tolower $pin]
+            set in_edge [expr {$sense eq "positive" ? "rise" : "fall"}]
+            set k 0
+            foreach state $states {
+                set levels [lindex $state 0]
+                set static {}
+                dict for {other level} $levels {
+                    lappend lines {*}[hold_input $other [expr {$level * $vdd}]]
+                    if {$level} {
+                        lappend static "-i(vin_[string tolower $other]) * [fmt $vdd]"
+                    }
+                }
+                # an input held high feeds the load of a select arc, but a pass arc's
+                # own input charges its load, so only the supplies count there
+                if {$pin in $passes} {
+                    set static {}
+                }
+                set drawn [join [concat [list [supply_power $cell $vdd]] $static] " + "]
+                set i 0
+                foreach slew $slews {
+                    set j 0
+                    foreach load [dict get $cell loads] {
+                        set t [ramp $slew]
+                        set w [hold $slew $load]
+                        set mid [expr {$start + $t + $w}]
+                        set stop [expr {$mid + $t + $w}]
+                        set tmax [expr {min(0.01, max(0.002, $t / 20.0))}]
+                        set key "arc $pin $output $k $i $j"
+                        lappend lines "alter cload_$out c = [fmt [expr {$load * 1e-12}]]" \
+                            "alter vin_$node dc = 0" \
+                            "alter @vin_$node\[pulse\] = \[ 0 [fmt $vdd] [fmt ${start}e-9] [fmt ${t}e-9] [fmt ${t}e-9] [fmt ${w}e-9] 1 \]" \
+                            "tran 1p [fmt ${stop}e-9] 0 [fmt ${tmax}e-9]" \
+                            {*}[edge_measures $pin $output $in_edge $vdd] \
+                            "let drawn = $drawn" \
+                            "meas tran energy_first integ drawn from=0 to=[fmt ${mid}e-9]" \
+                            "meas tran energy_second integ drawn from=[fmt ${mid}e-9] to=[fmt ${stop}e-9]" \
+                            "meas tran static_first find drawn at=[fmt [expr {($mid - 0.01) * 1e-9}]]" \
+                            "meas tran static_second find drawn at=[fmt [expr {($stop - 0.01) * 1e-9}]]"
+                        foreach {name expression} {
+                            delay_rise delay_rise
+                            delay_fall delay_fall
+                            slew_rise slew_rise
+                            slew_fall slew_fall
+                        } {
+                            lappend lines "echo \"result $key $name \$&$expression\""
+                        }
+                        lappend lines \
+                            "let energy_first = energy_first - static_first * [fmt ${mid}e-9]" \
+                            "let energy_second = energy_second - static_second * [fmt [expr {($stop - $mid) * 1e-9}]]" \
+                            "echo \"result $key energy_first \$&energy_first\"" \
+                            "echo \"result $key energy_second \$&energy_second\""
+                        incr j
+                    }
+                    incr i
+                }
+                incr k
+            }
+        }
+    }
+    return $lines
+}
+
+# 50 % delays and 20 to 80 % output transitions of the first input edge (in_edge) and the second
+proc char::edge_measures {pin output in_edge vdd} {
+    set in [string tolower $pin]
+    set out [string tolower $output]
+    set half [fmt [expr {0.5 * $vdd}]]
+    set low [fmt [expr {0.2 * $vdd}]]
+    set high [fmt [expr {0.8 * $vdd}]]
+    if {$in_edge eq "rise"} {
+        set first rise
+        set second fall
+    } else {
+        set first fall
+        set second rise
+    }
+    return [list \
+        "meas tran delay_$first trig v($in) val=$half rise=1 targ v($out) val=$half $first=1" \
+        "meas tran delay_$second trig v($in) val=$half fall=1 targ v($out) val=$half $second=1" \
+        "meas tran slew_rise trig v($out) val=$low rise=1 targ v($out) val=$high rise=1" \
+        "meas tran slew_fall trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"]
+}
+
+# footer: gate capacitance with VVSS held at 0, leakage, and the current into VVSS over G and VVSS
+proc char::switch_blocks {cell vdd} {
+    variable start
+    variable cap_slew
+    set lines {}
+    set t [ramp $cap_slew]
+    set w 2.0
+    set mid [expr {$start + $t + $w}]
+    set stop [expr {$mid + $t + $w}]
+    lappend lines "alter vsup_vvss dc = 0" \
+        "alter vin_g dc = 0" \
+        "alter @vin_g\[pulse\] = \[ 0 [fmt $vdd] [fmt ${start}e-9] [fmt ${t}e-9] [fmt ${t}e-9] [fmt ${w}e-9] 1 \]" \
+        "tran 1p [fmt ${stop}e-9] 0 2p" \
+        "meas tran charge_rise integ i(vin_g) from=0 to=[fmt ${mid}e-9]" \
+        "meas tran charge_fall integ i(vin_g) from=[fmt ${mid}e-9] to=[fmt ${stop}e-9]" \
+        "let cap_rise = abs(charge_rise) / [fmt $vdd]" \
+        "let cap_fall = abs(charge_fall) / [fmt $vdd]" \
+        "echo \"result cap G rise \$&cap_rise\"" \
+        "echo \"result cap G fall \$&cap_fall\""
+
+    # off: the domain's current through the switch with VVSS at VDD; on: VVSS at 0
+    lappend lines {*}[hold_input G 0] "alter vsup_vvss dc = [fmt $vdd]" "op" \
+        "let leak = -i(vsup_vvss) * [fmt $vdd] + [supply_power $cell $vdd]" \
+        "echo \"result leak 0 \$&leak\""
+    lappend lines {*}[hold_input G $vdd] "alter vsup_vvss dc = 0" "op" \
+        "let leak = [supply_power $cell $vdd] + -i(vin_g) * [fmt $vdd]" \
+        "echo \"result leak 1 \$&leak\""
+
+    foreach g [switch_gate_levels $vdd] {
+        foreach v [switch_vvss_levels $vdd] {
+            lappend lines {*}[hold_input G $g] "alter vsup_vvss dc = [fmt $v]" "op" \
+                "let current = -i(vsup_vvss)" \
+                "echo \"result dc [fmt $g] [fmt $v] \$&current\""
+        }
+    }
+    return $lines
+}
+
+proc char::switch_gate_levels {vdd} {
+    return [lmap share {0 0.25 0.5 0.75 1} {expr {$share * $vdd}}]
+}
+
+# the first level is the footer bench's 50 mV, so that the table can be held against it
+proc char::switch_vvss_levels {vdd} {
+    return [list 0.05 0.1 0.2 [expr {0.5 * $vdd}] $vdd]
+}

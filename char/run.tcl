@@ -1,0 +1,94 @@
+# characterisation of the library
+#   tclsh char/run.tcl sim CELL CORNER       build/extracted/CELL.spice -> build/char/CORNER/CELL.data
+#   tclsh char/run.tcl lib CORNER CELL ...   build/char/CORNER/*.data -> build/lib/deepfooter_CORNER.lib
+
+set char_dir [file dirname [file normalize [info script]]]
+foreach part {cells deck measure liberty} {
+    source [file join $char_dir $part.tcl]
+}
+
+# write through a temporary file, so that a stopped run leaves no file behind
+proc char::publish {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path.part w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $path.part $path
+}
+
+proc char::simulate {name corner_name} {
+    set cell [cell $name]
+    corner $corner_name
+    set data [dict create]
+    if {[dict get $cell kind] ne "tap"} {
+        set netlist [file normalize build/extracted/$name.spice]
+        if {![file exists $netlist]} {
+            error "no extracted netlist $netlist (run signoff extract)"
+        }
+        set folder build/char/$corner_name/$name
+        file delete -force $folder
+        file mkdir $folder
+        set deck [file join $folder run.sp]
+        set f [open $deck w]
+        puts $f [deck $name $corner_name $netlist]
+        close $f
+        # one thread for each ngspice run; runs go side by side by make's job count
+        set f [open [file join $folder .spiceinit] w]
+        puts $f "set num_threads=1"
+        close $f
+        set ::env(OMP_NUM_THREADS) 1
+        set status [catch {exec sh -c {cd "$1" && ngspice -b run.sp} sh $folder 2>@1} output]
+        set f [open [file join $folder run.out] w]
+        puts $f $output
+        close $f
+        if {$status} {
+            error "ngspice stopped on $deck: [string range $output end-400 end]"
+        }
+        set data [parse $output [expected_keys $name $corner_name]]
+    }
+    publish build/char/$corner_name/$name.data $data
+}
+
+proc char::write_library {corner_name cells} {
+    set data_of [dict create]
+    set lef_of [dict create]
+    foreach name $cells {
+        set path build/char/$corner_name/$name.data
+        if {![file exists $path]} {
+            error "no measurements $path"
+        }
+        set f [open $path r]
+        dict set data_of $name [read $f]
+        close $f
+        set lef build/lef/$name.lef
+        if {![file exists $lef]} {
+            error "no LEF $lef"
+        }
+        dict set lef_of $name $lef
+    }
+    publish build/lib/deepfooter_$corner_name.lib [library $corner_name $cells $data_of $lef_of]
+}
+
+set usage "usage: tclsh char/run.tcl sim CELL CORNER | lib CORNER CELL ..."
+if {[catch {
+    switch -- [lindex $argv 0] {
+        sim {
+            if {[llength $argv] != 3} {
+                error $usage
+            }
+            char::simulate [lindex $argv 1] [lindex $argv 2]
+        }
+        lib {
+            if {[llength $argv] < 3} {
+                error $usage
+            }
+            char::write_library [lindex $argv 1] [lrange $argv 2 end]
+        }
+        default {
+            error $usage
+        }
+    }
+} message]} {
+    puts stderr "char: $message"
+    exit 1
+}

@@ -1,0 +1,113 @@
+source char/cells.tcl
+source char/deck.tcl
+source char/measure.tcl
+source char/liberty.tcl
+
+test char_evaluate {
+    equal 1 [char::evaluate {(S1&S0)|(S1&!S0&V2)|(!S1&S0&V1)} {S1 1 S0 0 V1 0 V2 1}]
+    equal 0 [char::evaluate {(S1&S0)|(S1&!S0&V2)|(!S1&S0&V1)} {S1 0 S0 1 V1 0 V2 1}]
+    refuses "*without a level*" {char::evaluate {A&B} {A 1}}
+}
+
+test char_side_states_of_modesel4 {
+    set cell [char::cell modesel4]
+    equal 4 [llength [char::side_states $cell S0 VG]]
+    equal 4 [llength [char::side_states $cell S1 VG]]
+    equal 2 [llength [char::side_states $cell V1 VG]]
+    equal {{{S1 0 S0 1 V2 0} positive} {{S1 0 S0 1 V2 1} positive}} [char::side_states $cell V1 VG]
+    equal positive [char::arc_sense [char::side_states $cell S1 VG]]
+    equal negative [char::arc_sense [char::side_states [char::cell inv_x1] A Y]]
+}
+
+test char_binate_arc_refused {
+    set cell {kind logic inputs {A B} outputs {Y {(A&!B)|(!A&B)}}}
+    refuses "*not unate*" {char::arc_sense [char::side_states $cell A Y]}
+}
+
+# two side states with unequal delays, the slower first and then second
+test char_worst_side_state_either_order {
+    foreach {first second} {3e-10 1e-10 1e-10 3e-10} {
+        set data [dict create]
+        for {set i 0} {$i < 2} {incr i} {
+            for {set j 0} {$j < 2} {incr j} {
+                dict set data [list arc A Y 0 $i $j delay_rise] [expr {$first + $i * 1e-12}]
+                dict set data [list arc A Y 1 $i $j delay_rise] [expr {$second + $j * 1e-12}]
+            }
+        }
+        set table [char::worst_table $data A Y delay_rise 2 2 2]
+        equal 3.01e-10 [format %.3g [lindex $table 1 1]]
+        if {[lindex $table 0 0] != max($first, $second)} {
+            error "worst of $first and $second read as [lindex $table 0 0]"
+        }
+    }
+}
+
+set expected {{leak 0} {leak 1} {cap A rise} {cap A fall}}
+
+test char_parse_complete {
+    set out "junk\nresult leak 0 1.5e-12\nresult leak 1 2e-12\nresult cap A rise 2.4e-15\nresult cap A fall 2.5e-15\nresult done\n"
+    set data [char::parse $out $::expected]
+    equal 2e-12 [format %g [dict get $data {leak 1}]]
+}
+
+test char_parse_garbled {
+    set out "result leak 0 1.5e-12\nresult leak 1 2.0e-1x\nresult cap A rise 2.4e-15\nresult cap A fall 2.5e-15\nresult done\n"
+    refuses "*unparsed line: result leak 1 2.0e-1x*" {char::parse $out $::expected}
+}
+
+test char_parse_empty_value {
+    set out "result leak 0 1.5e-12\nresult leak 1\nresult done\n"
+    refuses "*result leak 1*" {char::parse $out $::expected}
+}
+
+test char_parse_truncated {
+    set out "result leak 0 1.5e-12\nresult leak 1 2e-12\nresult cap A rise 2.4e-15\n"
+    refuses "*ended before its last result*" {char::parse $out $::expected}
+}
+
+test char_parse_missing_measurement {
+    set out "result leak 0 1.5e-12\nresult leak 1 2e-12\nresult cap A rise 2.4e-15\nresult done\n"
+    refuses "*missing measurement: cap A fall*" {char::parse $out $::expected}
+}
+
+test char_parse_failed_measure {
+    set out "result leak 0 1.5e-12\n meas tran delay_rise trig v(a) val=0.9 rise=1 failed!\nresult done\n"
+    refuses "*ngspice:*failed*" {char::parse $out $::expected}
+}
+
+test char_parse_ngspice_error {
+    set out "Error: no such vector delay_rise\nresult done\n"
+    refuses "*ngspice: Error*" {char::parse $out $::expected}
+}
+
+test char_parse_twice_or_stray {
+    set out "result leak 0 1.5e-12\nresult leak 0 1.6e-12\nresult done\n"
+    refuses "*printed twice*" {char::parse $out $::expected}
+    set out "result leak 7 1.5e-12\nresult done\n"
+    refuses "*unexpected result*" {char::parse $out $::expected}
+}
+
+test char_expected_keys_count {
+    # inv_x1: 2 states, 2 capacitances, one arc of one side state over 5 x 5 points, 6 figures each
+    equal [expr {2 + 2 + 25 * 6}] [llength [char::expected_keys inv_x1 tt_085C_1v80]]
+    refuses "*unknown corner*" {char::expected_keys inv_x1 nokit_corner}
+    refuses "*no characterisation entry*" {char::expected_keys nand9 tt_085C_1v80}
+}
+
+test char_missing_netlist_writes_nothing {
+    set status [catch {exec tclsh char/run.tcl sim inv_x1 tt_085C_1v80_missing 2>@1} output]
+    equal 1 $status
+    if {![string match "*unknown corner*" $output]} {
+        error "no message: $output"
+    }
+    file delete -force build/tests/char
+    file mkdir build/tests/char
+    set status [catch {exec sh -c {cd build/tests/char && mkdir -p build/extracted && tclsh ../../../char/run.tcl sim inv_x1 tt_085C_1v80} 2>@1} output]
+    equal 1 $status
+    if {![string match "*no extracted netlist*" $output]} {
+        error "no message: $output"
+    }
+    if {[file exists build/tests/char/build/char/tt_085C_1v80/inv_x1.data]} {
+        error "a data file was written"
+    }
+}

@@ -18,12 +18,13 @@ Items that are not built or not met yet are listed in signoff/pending.
 
 ## Building
 
-    make                 # every cell's layout, LEF and schematic views into build/
+    make                 # every cell's layout, LEF, schematic, Liberty and Verilog views into build/
     make check           # unit tests, then the sign-off run
     make update          # copy the views just built over the committed ones in lef/ and cells/
     make foot FINGERS=24 W=1.20 L=0.25 NAME=foot_n24_w120_l25
 
 The build needs Magic, Netgen, KLayout and ngspice on PATH and the sky130A kit under `$PDK_ROOT`.
+The Liberty files in lib/ and the Verilog models in verilog/ are described in doc/liberty.rst.
 
 ## Sign-off
 
