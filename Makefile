@@ -1,7 +1,7 @@
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH := tclsh
 
-CELLS := tap inv_x1 modesel4 foot_x4 foot_x16
+CELLS := tap inv_x1 modesel4 foot_x2 foot_x4 foot_x8 foot_x16
 FOOTERS := $(filter foot_x%,$(CELLS))
 GEN := $(wildcard gen/*.tcl gen/cells/*.tcl)
 
@@ -69,10 +69,13 @@ foot:
 		>build/log/$(NAME).log 2>&1 || { grep -h 'build.tcl' build/log/$(NAME).log; exit 1; }
 	$(TCLSH) cells/schematic.tcl $(NAME) $(FINGERS) $(W) $(L) >build/cdl/$(NAME).cdl
 
-# copy the views just built over the committed ones
-update: views char
+# copy the views just built over the committed ones; characterisation reads the committed
+# schematics, so those are copied first
+update:
+	$(MAKE) views
 	cp $(CELLS:%=build/lef/%.lef) build/lef/dfcore.lef lef/
 	cp $(CDL) cells/
+	$(MAKE) char
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 

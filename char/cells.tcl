@@ -9,6 +9,14 @@ namespace eval char {
     # input transition (20 to 80 %, ns)
     variable slews {0.01 0.04 0.12 0.35 1.0}
 
+    # every footer, at any drive, is a switch with these ports
+    variable footer {
+        kind switch
+        ports {G VPWR VSS VVSS}
+        pg {VPWR {primary_power vdd} VSS {primary_ground 0} VVSS {internal_ground 0}}
+        ground VSS
+    }
+
     # kind: logic, switch or tap; ports in the schematic's order; supplies as pg_type and level
     variable cells {
         inv_x1 {
@@ -31,18 +39,6 @@ namespace eval char {
             ground VSS
             loads {0.002 0.01 0.03 0.08 0.2}
         }
-        foot_x4 {
-            kind switch
-            ports {G VPWR VSS VVSS}
-            pg {VPWR {primary_power vdd} VSS {primary_ground 0} VVSS {internal_ground 0}}
-            ground VSS
-        }
-        foot_x16 {
-            kind switch
-            ports {G VPWR VSS VVSS}
-            pg {VPWR {primary_power vdd} VSS {primary_ground 0} VVSS {internal_ground 0}}
-            ground VSS
-        }
         tap {
             kind tap
             ports {VPWR VSS VVSS}
@@ -54,10 +50,14 @@ namespace eval char {
 
 proc char::cell {name} {
     variable cells
-    if {![dict exists $cells $name]} {
-        error "no characterisation entry for cell '$name'"
+    variable footer
+    if {[dict exists $cells $name]} {
+        return [dict get $cells $name]
     }
-    return [dict get $cells $name]
+    if {[string match foot_* $name]} {
+        return $footer
+    }
+    error "no characterisation entry for cell '$name'"
 }
 
 proc char::corner {name} {

@@ -145,12 +145,12 @@ abutment, lvs, pex, lef and original checks.
      - Rebuilt check on the datasheets, which come with the study.
    * - R13
      - One 0.28 um met2 track and one via1 carry 0.78 mA and 0.29 mA by the
-       kit's LEF at 90 C. An inner drain column passes 0.30 mA at a 5 % drop,
+       kit's LEF at 90 C. An inner VVSS column passes 0.30 mA at a 5 % drop,
        so footers above about ten fingers are limited by their VVSS metal.
      - medium
-     - VVSS is widened inside footers for two via1 cuts per drain column. The
+     - VVSS is widened inside footers for two via1 cuts per VVSS column. The
        datasheet states each footer's average-current rating, and the block
-       lands VVSS via stacks on a footer at least every five drain columns.
+       lands VVSS via stacks on a footer at least every five VVSS columns.
      - The widened band is drawn in foot_x4 and foot_x16 under drc and lvs.
        The rating comes with the study, against a hand calculation, and the
        via stacks with the routed block and its routed check.
@@ -243,3 +243,12 @@ abutment, lvs, pex, lef and original checks.
        gates of a transmission gate's NMOS and the other gate's PMOS on one
        poly where their select signals agree.
      - drc, abutment and lvs of modesel4.
+   * - L6
+     - With VVSS on the outer contact columns of a footer, the off-current
+       per finger at ss_115C_1v60 was 23.3 pA in foot_x2 and 18.1 pA in
+       foot_x16, a spread of 29 % against the limit of 10 %, because the
+       outer VVSS junctions weigh more in a small footer.
+     - high
+     - VSS takes the outer columns and VVSS the inner ones, so that every
+       finger carries half of one VVSS junction. The spread fell to 0.01 %.
+     - Spec row ioff_spread at both corners (footer bench).

@@ -278,7 +278,7 @@ Footer
 ------
 
 A footer connects VVSS to VSS when its gate G is high. It is one nfet_01v8 of
-N fingers with its drains on VVSS and its sources on VSS. The parameters and
+N fingers between VVSS and VSS. The parameters and
 their limits are variables of ``gen/cells/foot.tcl``, and the generator stops
 with a message and writes no file when one is out of range.
 
@@ -317,8 +317,14 @@ contact column, and that run is the G pin. The lower strap blocks li1 below the
 diffusion, so the sources reach the VSS rail on met1. The NPC of the lower
 contacts is drawn from the bottom edge to 0.09 below the diffusion.
 
-Each drain column reaches VVSS through an mcon, met1 and two via1 cuts. Inside a
-footer the VVSS met2 is widened to 0.58 over the span of the drain columns, and
+The contact columns alternate between VSS and VVSS, and VSS takes the two outer
+ones. Every finger of an even count then carries half of one VVSS junction,
+whatever the drive, so the off-current per finger does not grow as the drive
+shrinks. With VVSS on the outer columns, the junction leakage of the outer
+diffusions raised the off-current per finger of foot_x2 by 29 % over foot_x16
+at ss_115C_1v60. Each VVSS column reaches VVSS through an mcon, met1 and two via1
+cuts. Inside a footer the VVSS met2 is widened to 0.58 over the span of the VVSS
+columns, and
 only the track reaches the cell edges. The extra cut and metal are there
 because a wide footer's current is limited by its VVSS metal rather than by its
 on-resistance.

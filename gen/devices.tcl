@@ -162,13 +162,13 @@ proc devices::place {device x y} {
     return $placed
 }
 
-# diffusion contact columns: drains and sources alternate, the first is a drain
-proc devices::terminal {device which} {
+# diffusion contact columns of a folded device, counted from the left: the outer ones (the
+# first, and the last of an even count) and every second one between them are even
+proc devices::columns {device parity} {
     set out {}
     set index 0
     foreach column [dict get $device contacts] {
-        set role [expr {$index % 2 == 0 ? "drain" : "source"}]
-        if {$role eq $which} {
+        if {($index % 2 == 0) == ($parity eq "even")} {
             lappend out $column
         }
         incr index

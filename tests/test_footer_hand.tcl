@@ -22,12 +22,12 @@ proc within {name value low high} {
 }
 
 test footer_figures_by_second_simulation {
-    if {[catch {exec signoff extract signoff/deepfooter.toml foot_x4 foot_x16 2>@1} message]} {
+    set footers {foot_x2 foot_x4 foot_x8 foot_x16}
+    if {[catch {exec signoff extract signoff/deepfooter.toml {*}$footers 2>@1} message]} {
         error "signoff extract failed: $message"
     }
-    set header [concat [spice::models tt] [list ".temp 85" ".param vdd=1.8" \
-        ".include [file normalize build/extracted/foot_x4.spice]" \
-        ".include [file normalize build/extracted/foot_x16.spice]"]]
+    set header [concat [spice::models tt] [list ".temp 85" ".param vdd=1.8"] \
+        [lmap name $footers {string cat ".include " [file normalize build/extracted/$name.spice]}]]
     set bench [spice::figures [spice::run build/tests/footer_hand [spice::wrap benches/footer.sp $header]] \
         {foot_x4_ron_ohm foot_x4_ioff_pa}]
     set devices [spice::figures [exec ngspice -b benches/hand/footer_devices.sp 2>@1] \

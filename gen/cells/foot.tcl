@@ -1,4 +1,4 @@
-# footer switch: nfet_01v8 fingers from VVSS (drains) to VSS (sources), gate G
+# footer switch: nfet_01v8 fingers between VVSS and VSS, gate G
 
 namespace eval cells {
     variable foot_w_min 0.42
@@ -133,23 +133,27 @@ proc cells::foot {params} {
     set dev [devices::place $dev $diff_x $diff_y]
     lassign [dict get $dev diff] - dy1 - dy2
 
-    # sources: met1 from each column down to the VSS rail
-    foreach column [devices::terminal $dev source] {
+    # VSS takes the even columns, the outer ones included, and VVSS the odd ones between them,
+    # so that every finger of an even count carries half of one VVSS junction whatever the
+    # drive, and the off-current per finger does not grow as the drive shrinks
+
+    # VSS: met1 from each column down to the rail
+    foreach column [devices::columns $dev even] {
         lassign $column x1 y1 x2 y2
         route::mcon $x1 $y1 $x2 $y2
         route::m1 [expr {$x1 - 0.03}] 0 [expr {$x2 + 0.03}] $y1
     }
 
-    # drains: two via1 cuts each onto a widened VVSS band
+    # VVSS: two via1 cuts on each column onto a widened band
     set low [expr {$template::vvss_y - 0.29}]
     set high [expr {$template::vvss_y + 0.29}]
     set rail_clear [expr {$template::rail_width / 2.0 + 0.14 + 0.06}]
     set band {}
-    foreach column [devices::terminal $dev drain] {
+    foreach column [devices::columns $dev odd] {
         lassign $column x1 y1 x2 y2
         set y1 [expr {max($y1, $rail_clear)}]
         if {$y2 - $y1 < 0.17} {
-            error "footer drain column is too short for an mcon above the VSS rail"
+            error "footer VVSS column is too short for an mcon above the VSS rail"
         }
         route::mcon $x1 $y1 $x2 $y2
         set cx [expr {($x1 + $x2) / 2.0}]
