@@ -6,7 +6,7 @@ FOOTERS := $(filter foot_x%,$(CELLS))
 GEN := $(wildcard gen/*.tcl gen/cells/*.tcl)
 
 CORNERS := tt_085C_1v80 ss_115C_1v60
-CHAR := $(wildcard char/*.tcl)
+CHAR := char/cells.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/run.tcl
 
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dfcore.lef
 GDS := $(CELLS:%=build/gds/%.gds)

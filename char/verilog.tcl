@@ -62,7 +62,7 @@ proc verilog::module {name cell_text} {
             lappend ports $pin
             lappend lines "  output $pin;" "  assign $pin = [string map {! ~} $function];"
         }
-        lappend lines "  specify"
+        lappend lines "  specify" "    // cell_rise and cell_fall at the third input transition and the third load"
         set pins [groups $cell_text pin]
         foreach {output -} [dict get $cell outputs] {
             set timings [dict get [groups [lindex [dict get $pins $output] 0] timing] ""]

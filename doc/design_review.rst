@@ -124,7 +124,7 @@ abutment, lvs, pex, lef and original checks.
      - Energy is the integral of v(VVSS) times the footer current, and the
        resupply charge is reported apart. C is the footer's wake-up charge
        divided by VGND.
-     - Comparison of Eq. 5 with the modes bench at one point by hand
+     - Comparison of Eq. 5 with the modes bench at one point, against a hand
        calculation, brought by the study.
    * - R11
      - Eq. 4 as converted from the paper gives 0.12 instead of 1 at VGND = 0,

@@ -50,41 +50,26 @@ test char_parse_complete {
     equal 2e-12 [format %g [dict get $data {leak 1}]]
 }
 
-test char_parse_garbled {
-    set out "result leak 0 1.5e-12\nresult leak 1 2.0e-1x\nresult cap A rise 2.4e-15\nresult cap A fall 2.5e-15\nresult done\n"
-    refuses "*unparsed line: result leak 1 2.0e-1x*" {char::parse $out $::expected}
-}
-
-test char_parse_empty_value {
-    set out "result leak 0 1.5e-12\nresult leak 1\nresult done\n"
-    refuses "*result leak 1*" {char::parse $out $::expected}
-}
-
-test char_parse_truncated {
-    set out "result leak 0 1.5e-12\nresult leak 1 2e-12\nresult cap A rise 2.4e-15\n"
-    refuses "*ended before its last result*" {char::parse $out $::expected}
-}
-
-test char_parse_missing_measurement {
-    set out "result leak 0 1.5e-12\nresult leak 1 2e-12\nresult cap A rise 2.4e-15\nresult done\n"
-    refuses "*missing measurement: cap A fall*" {char::parse $out $::expected}
-}
-
-test char_parse_failed_measure {
-    set out "result leak 0 1.5e-12\n meas tran delay_rise trig v(a) val=0.9 rise=1 failed!\nresult done\n"
-    refuses "*ngspice:*failed*" {char::parse $out $::expected}
-}
-
-test char_parse_ngspice_error {
-    set out "Error: no such vector delay_rise\nresult done\n"
-    refuses "*ngspice: Error*" {char::parse $out $::expected}
-}
-
-test char_parse_twice_or_stray {
-    set out "result leak 0 1.5e-12\nresult leak 0 1.6e-12\nresult done\n"
-    refuses "*printed twice*" {char::parse $out $::expected}
-    set out "result leak 7 1.5e-12\nresult done\n"
-    refuses "*unexpected result*" {char::parse $out $::expected}
+# outputs that must stop the run, each with the message expected
+foreach {name out pattern} {
+    garbled "result leak 0 1.5e-12\nresult leak 1 2.0e-1x\nresult cap A rise 2.4e-15\nresult cap A fall 2.5e-15\nresult done\n"
+        "*unparsed line: result leak 1 2.0e-1x*"
+    empty_value "result leak 0 1.5e-12\nresult leak 1\nresult done\n"
+        "*result leak 1*"
+    truncated "result leak 0 1.5e-12\nresult leak 1 2e-12\nresult cap A rise 2.4e-15\n"
+        "*ended before its last result*"
+    missing_measurement "result leak 0 1.5e-12\nresult leak 1 2e-12\nresult cap A rise 2.4e-15\nresult done\n"
+        "*missing measurement: cap A fall*"
+    failed_measure "result leak 0 1.5e-12\n meas tran delay_rise trig v(a) val=0.9 rise=1 failed!\nresult done\n"
+        "*ngspice:*failed*"
+    ngspice_error "Error: no such vector delay_rise\nresult done\n"
+        "*ngspice: Error*"
+    printed_twice "result leak 0 1.5e-12\nresult leak 0 1.6e-12\nresult done\n"
+        "*printed twice*"
+    stray "result leak 7 1.5e-12\nresult done\n"
+        "*unexpected result*"
+} {
+    test char_parse_$name [list refuses $pattern [list char::parse [subst -nocommands -novariables $out] $::expected]]
 }
 
 test char_expected_keys_count {

@@ -19,7 +19,7 @@ test modes_active_error_by_hand {
     set by_hand [expr {1000 * ([dict get $devices leak_vg_a] * 2 * $r + [dict get $devices leak_mh_a] * $r)}]
     set measured [dict get $bench vg_error_11_mv]
     set ratio [expr {$measured / $by_hand}]
-    puts [format "  Active error: bench %.3g mV, by hand %.3g mV, ratio %.2f" $measured $by_hand $ratio]
+    puts [format "  Active error: bench %.3g mV, leakage times on-resistance %.3g mV, ratio %.2f" $measured $by_hand $ratio]
     if {$ratio < 0.75 || $ratio > 1.9} {
         error "bench and hand calculation differ by a factor of [format %.2f $ratio]"
     }

@@ -5,6 +5,7 @@ module inv_x1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
+    // cell_rise and cell_fall at the third input transition and the third load
     (A => Y) = (0.101066, 0.0644198);
   endspecify
 endmodule
