@@ -29,7 +29,8 @@ abutment, lvs, pex, lef and original checks.
      - high
      - The figure is the count of steps at which VVSS rises by more than
        10 uV, with a maximum of 0.
-     - Spec row vgnd_monotonic at both corners, brought by the benches.
+     - Spec row vgnd_monotonic at both corners (benches/vgnd.sp); unit test
+       vgnd_rise_just_past_the_limit.
    * - R2
      - The contact row sat 0.215 um from the PMOS band where 0.235 um is
        needed, and the PSDM edge crossed every poly contact without either
@@ -83,7 +84,8 @@ abutment, lvs, pex, lef and original checks.
      - Every deck that settles VVSS sets gmin and abstol at 1e-15 or below.
        The vgnd and modes benches solve their steady states again with gmin
        cut tenfold and print the change of VVSS.
-     - Spec rows vgnd_gmin and modes_gmin (max 1 mV), brought by the benches.
+     - Spec row vgnd_gmin at both corners (benches/vgnd.sp); modes_gmin is
+       brought by the rest of the modes bench.
    * - R7
      - A transient from Active to Snore with the default chgtol read 0.937 V
        at 20 ms against a true 0.894 V, and its settling time moved with the
@@ -252,3 +254,14 @@ abutment, lvs, pex, lef and original checks.
      - VSS takes the outer columns and VVSS the inner ones, so that every
        finger carries half of one VVSS junction. The spread fell to 0.01 %.
      - Spec row ioff_spread at both corners (footer bench).
+   * - L7
+     - On the load block (foot_x4 and 77 inv_x1), steady VVSS with the footer
+       gate at 0 V is 0.59 V at tt_085C_1v80 but only 0.063 V at
+       ss_115C_1v60, against the span row's 0.2 V. The nfet_01v8 footer
+       leaks more than the load's pfet_01v8_hvt pull-ups at the slow, hot
+       corner, so VVSS barely rises.
+     - high
+     - None yet. A longer footer gate, which the generator allows, or a
+       different load threshold would each change the plan, so the row stands
+       on the pending list with its figures.
+     - Spec row vgnd_span at both corners (vgnd bench).

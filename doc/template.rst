@@ -329,7 +329,7 @@ only the track reaches the cell edges. The extra cut and metal are there
 because a wide footer's current is limited by its VVSS metal rather than by its
 on-resistance.
 
-At the default W and L, foot_x4 is 7 sites wide, foot_x16 is 19 sites wide, and
+At the default W and L, foot_x2 is 4 sites wide, foot_x4 7, foot_x8 11 and foot_x16 19, and
 the widest footer that fits between two taps has 54 fingers.
 
 Latch-up and taps
