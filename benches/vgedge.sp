@@ -1,6 +1,5 @@
 * vgedge: footer gate edges of modesel4 into the footer row of the routed block
-* the row is foot_x16, foot_x8, foot_x4 and foot_x2 (30 fingers); foot_x8 and foot_x2 are not
-* drawn yet, so two more foot_x4 and a two-finger nfet_01v8 stand in for them
+* the row is foot_x16, foot_x8, foot_x4 and foot_x2, 30 fingers of 1.50 um
 .option gmin=1e-15 abstol=1e-15
 
 vdd vdd 0 {vdd}
@@ -9,10 +8,9 @@ vbias1 v1 0 0.15
 vbias2 v2 0 0.30
 xselect s s v1 v2 vg vdd 0 vvss modesel4
 xfoot16 vg vdd 0 vvss foot_x16
-xfoot4a vg vdd 0 vvss foot_x4
-xfoot4b vg vdd 0 vvss foot_x4
-xfoot4c vg vdd 0 vvss foot_x4
-xfoot2 vvss vg 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2
+xfoot8 vg vdd 0 vvss foot_x8
+xfoot4 vg vdd 0 vvss foot_x4
+xfoot2 vg vdd 0 vvss foot_x2
 
 .control
 tran 2p 11n

@@ -257,11 +257,13 @@ abutment, lvs, pex, lef and original checks.
    * - L7
      - On the load block (foot_x4 and 77 inv_x1), steady VVSS with the footer
        gate at 0 V is 0.59 V at tt_085C_1v80 but only 0.063 V at
-       ss_115C_1v60, against the span row's 0.2 V. The nfet_01v8 footer
-       leaks more than the load's pfet_01v8_hvt pull-ups at the slow, hot
-       corner, so VVSS barely rises.
+       ss_115C_1v60, against the span row's 0.2 V. Without the footer it is
+       still only 0.068 V at ss_115C_1v60, so the footer is not the cause. The
+       junctions of the load's own sources on VVSS leak to the substrate more
+       than the off pfet_01v8_hvt pull-ups feed VVSS at the slow, hot corner.
      - high
-     - None yet. A longer footer gate, which the generator allows, or a
-       different load threshold would each change the plan, so the row stands
-       on the pending list with its figures.
-     - Spec row vgnd_span at both corners (vgnd bench).
+     - None yet. A cure changes the plan (the load's pull-ups, the gated
+       cells' VVSS diffusion, or the specification's corner), so the row
+       stands on the pending list with its figures.
+     - Spec row vgnd_span at both corners (vgnd bench);
+       ``ngspice -b study/probes/vgnd_without_footer.sp``.

@@ -121,11 +121,11 @@ junction leakage, and the unit test modes_active_error_by_hand repeats the compa
 Footer gate edges
 -----------------
 
-The load is the footer row of the routed block, 30 fingers of 1.50 um. foot_x8 and foot_x2
-are not drawn yet, so the bench benches/vgedge.sp uses foot_x16, three foot_x4 and a
-two-finger nfet_01v8 in their place. S1 and S0 switch together, so VG swings between 0 V and
-VPWR. Transition times are from 20 % to 80 % of VPWR, and the delay is from the select edge
-to VG at 50 %, from ``signoff sim signoff/deepfooter.toml vgedge`` on the extracted cells.
+The load is the footer row of the routed block: foot_x16, foot_x8, foot_x4 and foot_x2, 30
+fingers of 1.50 um (benches/vgedge.sp). S1 and S0 switch together, so VG swings between 0 V
+and VPWR. Transition times are from 20 % to 80 % of VPWR, and the delay is from the select
+edge to VG at 50 %, from ``signoff sim signoff/deepfooter.toml vgedge`` on the extracted
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ to VG at 50 %, from ``signoff sim signoff/deepfooter.toml vgedge`` on the extrac
      - 0.34
      - 0.41
    * - ss_115C_1v60
-     - 0.99
+     - 1.00
      - 0.49
      - 0.60
 
