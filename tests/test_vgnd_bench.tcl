@@ -25,6 +25,20 @@ test vgnd_rise_just_past_the_limit {
     equal 0 [format %.0f [dict get $f rising_steps]]
 }
 
+# the largest shift over the sweep, first at the sweep's start and then at its end
+test vgnd_gmin_shift_either_end {
+    set expected [expr {1000 * 0.6 * (1 / 1.001 - 1 / 1.01)}]
+    foreach {name base slope} {vgnd_gmin_start 0.6 -0.3 vgnd_gmin_end 0.06 0.3} {
+        set header [list ".param vdd=1.8" ".param base=$base slope=$slope" \
+            ".include [file normalize tests/cases/vgnd_gmin_stub.sp]"]
+        set f [spice::figures [spice::run build/tests/$name [spice::wrap benches/vgnd.sp $header]] \
+            {rising_steps span_v gmin_shift_mv}]
+        if {abs([dict get $f gmin_shift_mv] - $expected) > 0.01 * $expected} {
+            error "$name: shift read as [dict get $f gmin_shift_mv] mV, expected $expected mV"
+        }
+    }
+}
+
 test vgnd_missing_cell {
     set header [list ".param vdd=1.8"]
     refuses "*ngspice*" {spice::run build/tests/vgnd_missing [spice::wrap benches/vgnd.sp $header]}
