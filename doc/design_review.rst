@@ -258,12 +258,14 @@ abutment, lvs, pex, lef and original checks.
      - On the load block (foot_x4 and 77 inv_x1), steady VVSS with the footer
        gate at 0 V is 0.59 V at tt_085C_1v80 but only 0.063 V at
        ss_115C_1v60, against the span row's 0.2 V. Without the footer it is
-       still only 0.068 V at ss_115C_1v60, so the footer is not the cause. The
-       junctions of the load's own sources on VVSS leak to the substrate more
-       than the off pfet_01v8_hvt pull-ups feed VVSS at the slow, hot corner.
+       still only 0.068 V at ss_115C_1v60, so the footer is not the cause.
+       At the slow, hot corner the off pfet_01v8_hvt pull-ups feed VVSS less
+       than the load's own NMOS and VVSS junctions take from it.
      - high
-     - None yet. A cure changes the plan (the load's pull-ups, the gated
-       cells' VVSS diffusion, or the specification's corner), so the row
-       stands on the pending list with its figures.
+     - None chosen, because each cure changes the plan. With pull-ups of
+       pfet_01v8 in place of pfet_01v8_hvt, same geometry, Snore VVSS is
+       1.30 V at ss_115C_1v60 and 1.54 V at tt_085C_1v80, at the cost of
+       Active leakage. The row stands on the pending list with its figures.
      - Spec row vgnd_span at both corners (vgnd bench);
-       ``ngspice -b study/probes/vgnd_without_footer.sp``.
+       ``ngspice -b study/probes/vgnd_without_footer.sp`` and
+       ``tclsh study/probes/pullup_threshold.tcl``.
