@@ -12,16 +12,6 @@ namespace eval devices {
     variable diff_layers {ndiff pdiff}
 }
 
-# split a total width into fingers no wider than max_w
-proc devices::fold {total_w max_w} {
-    set nf [expr {int(ceil($total_w / $max_w - 1e-9))}]
-    if {$nf < 1} {
-        set nf 1
-    }
-    set w [expr {round($total_w / $nf / 0.005) * 0.005}]
-    return [list $nf $w]
-}
-
 # rectangles of each layer in a saved .mag, in um
 proc devices::read_mag {path} {
     set rects [dict create]
@@ -174,11 +164,6 @@ proc devices::columns {device parity} {
         incr index
     }
     return $out
-}
-
-proc devices::centre_x {rect} {
-    lassign $rect x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
 }
 
 proc devices::centre_y {rect} {

@@ -112,7 +112,6 @@ proc cells::foot {params} {
     }
 
     # place the diffusion so that the gate join column lands on a pin track
-    lassign [dict get $dev contacts] first
     set last [lindex [dict get $dev contacts] end]
     lassign [dict get $dev diff] ox1
     set last_right [expr {[lindex $last 2] - $ox1}]
