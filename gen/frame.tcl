@@ -32,7 +32,7 @@ proc frame::apply_hints {} {
     }
 }
 
-# draw the frame of a cell `sites` wide; kind is core, tap or spacer
+# draw the frame of a cell `sites` wide; kind is core or tap
 proc frame::draw {sites {kind core}} {
     set w [width $sites]
     set h $template::cell_height
@@ -67,11 +67,7 @@ proc frame::draw {sites {kind core}} {
     property FIXED_BBOX [list 0 0 [route::i $w] [route::i $h]]
     property LEFsite $template::site_name
     property LEFsymmetry "X Y"
-    switch -- $kind {
-        tap {property LEFclass "CORE WELLTAP"}
-        spacer {property LEFclass "CORE SPACER"}
-        default {property LEFclass CORE}
-    }
+    property LEFclass [expr {$kind eq "tap" ? "CORE WELLTAP" : "CORE"}]
 }
 
 # NPC across the full width on the contact row, and on any other band a cell's poly contacts need
