@@ -30,7 +30,7 @@ test footer_figures_by_second_simulation {
         [lmap name $footers {string cat ".include " [file normalize build/extracted/$name.spice]}]]
     set bench [spice::figures [spice::run build/tests/footer_hand [spice::wrap benches/footer.sp $header]] \
         {foot_x4_ron_ohm foot_x4_ioff_pa}]
-    set devices [spice::figures [exec ngspice -b benches/hand/footer_devices.sp 2>@1] \
+    set devices [spice::figures [spice::run_file build/tests/footer_hand_devices benches/hand/footer_devices.sp] \
         {ron_ohm ioff_pa gate_cap_pf}]
     set ron [dict get $bench foot_x4_ron_ohm]
     set ioff [dict get $bench foot_x4_ioff_pa]

@@ -35,13 +35,18 @@ proc spice::wrap {bench header} {
     return [join [concat [list "* unit test run of $bench"] $header [lrange $lines 1 end]] "\n"]
 }
 
+# one thread for each run, as in the characterisation
 proc spice::run {folder deck} {
     file mkdir $folder
     set path [file join $folder run.sp]
     set f [open $path w]
     puts $f $deck
     close $f
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
+    set f [open [file join $folder .spiceinit] w]
+    puts $f "set num_threads=1"
+    close $f
+    set ::env(OMP_NUM_THREADS) 1
+    if {[catch {exec sh -c {cd "$1" && ngspice -b run.sp} sh $folder 2>@1} output]} {
         error "ngspice failed on $path: [string range $output end-600 end]"
     }
     if {[regexp -line {^.*Error.*$} $output line]} {
@@ -52,4 +57,12 @@ proc spice::run {folder deck} {
 
 proc spice::models {corner} {
     return [list ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner"]
+}
+
+# a deck file of the project, run in a folder of its own
+proc spice::run_file {folder path} {
+    set f [open $path r]
+    set deck [read $f]
+    close $f
+    return [run $folder $deck]
 }
