@@ -108,14 +108,8 @@ proc char::leakage_blocks {cell vdd} {
 
 # charge into each input over a rise and a fall, every other input low and the outputs at their least load
 proc char::capacitance_blocks {cell vdd} {
-    variable start
-    variable cap_slew
     set inputs [dict get $cell inputs]
     set lines {}
-    set t [ramp $cap_slew]
-    set w 2.0
-    set mid [expr {$start + $t + $w}]
-    set stop [expr {$mid + $t + $w}]
     foreach {output -} [dict get $cell outputs] {
         lappend lines "alter cload_[string tolower $output] c = [fmt [expr {[lindex [dict get $cell loads] 0] * 1e-12}]]"
     }
@@ -125,18 +119,29 @@ proc char::capacitance_blocks {cell vdd} {
                 lappend lines {*}[hold_input $other 0]
             }
         }
-        set node [string tolower $pin]
-        lappend lines "alter vin_$node dc = 0" \
-            "alter @vin_$node\[pulse\] = \[ 0 [fmt $vdd] [fmt ${start}e-9] [fmt ${t}e-9] [fmt ${t}e-9] [fmt ${w}e-9] 1 \]" \
-            "tran 1p [fmt ${stop}e-9] 0 2p" \
-            "meas tran charge_rise integ i(vin_$node) from=0 to=[fmt ${mid}e-9]" \
-            "meas tran charge_fall integ i(vin_$node) from=[fmt ${mid}e-9] to=[fmt ${stop}e-9]" \
-            "let cap_rise = abs(charge_rise) / [fmt $vdd]" \
-            "let cap_fall = abs(charge_fall) / [fmt $vdd]" \
-            "echo \"result cap $pin rise \$&cap_rise\"" \
-            "echo \"result cap $pin fall \$&cap_fall\""
+        lappend lines {*}[charge_lines $pin $vdd]
     }
     return $lines
+}
+
+# an input ramped up and down once, and the charge it draws over each edge over the swing
+proc char::charge_lines {pin vdd} {
+    variable start
+    variable cap_slew
+    set t [ramp $cap_slew]
+    set w 2.0
+    set mid [expr {$start + $t + $w}]
+    set stop [expr {$mid + $t + $w}]
+    set node [string tolower $pin]
+    return [list "alter vin_$node dc = 0" \
+        "alter @vin_$node\[pulse\] = \[ 0 [fmt $vdd] [fmt ${start}e-9] [fmt ${t}e-9] [fmt ${t}e-9] [fmt ${w}e-9] 1 \]" \
+        "tran 1p [fmt ${stop}e-9] 0 2p" \
+        "meas tran charge_rise integ i(vin_$node) from=0 to=[fmt ${mid}e-9]" \
+        "meas tran charge_fall integ i(vin_$node) from=[fmt ${mid}e-9] to=[fmt ${stop}e-9]" \
+        "let cap_rise = abs(charge_rise) / [fmt $vdd]" \
+        "let cap_fall = abs(charge_fall) / [fmt $vdd]" \
+        "echo \"result cap $pin rise \$&cap_rise\"" \
+        "echo \"result cap $pin fall \$&cap_fall\""]
 }
 
 proc char::arc_blocks {cell vdd} {
@@ -237,23 +242,7 @@ proc char::edge_measures {pin output in_edge vdd} {
 
 # footer: gate capacitance with VVSS held at 0, leakage, and the current into VVSS over G and VVSS
 proc char::switch_blocks {cell vdd} {
-    variable start
-    variable cap_slew
-    set lines {}
-    set t [ramp $cap_slew]
-    set w 2.0
-    set mid [expr {$start + $t + $w}]
-    set stop [expr {$mid + $t + $w}]
-    lappend lines "alter vsup_vvss dc = 0" \
-        "alter vin_g dc = 0" \
-        "alter @vin_g\[pulse\] = \[ 0 [fmt $vdd] [fmt ${start}e-9] [fmt ${t}e-9] [fmt ${t}e-9] [fmt ${w}e-9] 1 \]" \
-        "tran 1p [fmt ${stop}e-9] 0 2p" \
-        "meas tran charge_rise integ i(vin_g) from=0 to=[fmt ${mid}e-9]" \
-        "meas tran charge_fall integ i(vin_g) from=[fmt ${mid}e-9] to=[fmt ${stop}e-9]" \
-        "let cap_rise = abs(charge_rise) / [fmt $vdd]" \
-        "let cap_fall = abs(charge_fall) / [fmt $vdd]" \
-        "echo \"result cap G rise \$&cap_rise\"" \
-        "echo \"result cap G fall \$&cap_fall\""
+    set lines [list "alter vsup_vvss dc = 0" {*}[charge_lines G $vdd]]
 
     # off: the domain's current through the switch with VVSS at VDD; on: VVSS at 0
     lappend lines {*}[hold_input G 0] "alter vsup_vvss dc = [fmt $vdd]" "op" \

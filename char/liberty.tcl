@@ -153,7 +153,7 @@ proc char::related_lines {cell indent} {
     return [list "${pad}related_power_pin : VPWR;" "${pad}related_ground_pin : [dict get $cell ground];"]
 }
 
-proc char::leakage_lines {cell data vdd} {
+proc char::leakage_lines {cell data} {
     set lines {}
     set total 0.0
     set count 0
@@ -176,6 +176,16 @@ proc char::leakage_lines {cell data vdd} {
     return [linsert $lines 0 "    cell_leakage_power : [num [expr {$total / $count}]];"]
 }
 
+# an input pin with its measured capacitance; before and after are attribute lines around it
+proc char::input_pin_lines {cell data pin before after} {
+    set rise [expr {[dict get $data [list cap $pin rise]] * 1e12}]
+    set fall [expr {[dict get $data [list cap $pin fall]] * 1e12}]
+    return [list "    pin ($pin) \{" "      direction : input;" {*}$before \
+        "      capacitance : [num [expr {($rise + $fall) / 2}]];" \
+        "      rise_capacitance : [num $rise];" "      fall_capacitance : [num $fall];" \
+        {*}$after {*}[related_lines $cell 6] "    \}"]
+}
+
 proc char::cell_group {name data lef vdd} {
     variable slews
     set cell [cell $name]
@@ -185,14 +195,9 @@ proc char::cell_group {name data lef vdd} {
             lappend lines "    dont_touch : true;" "    dont_use : true;" {*}[pg_lines $cell]
         }
         switch {
-            set cap_rise [expr {[dict get $data {cap G rise}] * 1e12}]
-            set cap_fall [expr {[dict get $data {cap G fall}] * 1e12}]
             lappend lines "    switch_cell_type : coarse_grain;" "    dont_touch : true;" "    dont_use : true;" \
-                {*}[leakage_lines $cell $data $vdd] {*}[pg_lines $cell] \
-                "    pin (G) \{" "      direction : input;" "      switch_pin : true;" "      is_analog : true;" \
-                "      capacitance : [num [expr {($cap_rise + $cap_fall) / 2}]];" \
-                "      rise_capacitance : [num $cap_rise];" "      fall_capacitance : [num $cap_fall];" \
-                {*}[related_lines $cell 6] "    \}"
+                {*}[leakage_lines $cell $data] {*}[pg_lines $cell] \
+                {*}[input_pin_lines $cell $data G {"      switch_pin : true;" "      is_analog : true;"} {}]
             set rows {}
             foreach g [switch_gate_levels $vdd] {
                 lappend rows [lmap v [switch_vvss_levels $vdd] {
@@ -205,19 +210,12 @@ proc char::cell_group {name data lef vdd} {
                 "      values ([join $text ", \\\n        "]);" "    \}"
         }
         logic {
-            lappend lines {*}[leakage_lines $cell $data $vdd] {*}[pg_lines $cell]
+            lappend lines {*}[leakage_lines $cell $data] {*}[pg_lines $cell]
             set analog [expr {[dict exists $cell analog] ? [dict get $cell analog] : {}}]
             foreach pin [dict get $cell inputs] {
-                set cap_rise [expr {[dict get $data [list cap $pin rise]] * 1e12}]
-                set cap_fall [expr {[dict get $data [list cap $pin fall]] * 1e12}]
-                lappend lines "    pin ($pin) \{" "      direction : input;"
-                if {$pin in $analog} {
-                    lappend lines "      is_analog : true;"
-                }
-                lappend lines "      capacitance : [num [expr {($cap_rise + $cap_fall) / 2}]];" \
-                    "      rise_capacitance : [num $cap_rise];" "      fall_capacitance : [num $cap_fall];" \
-                    "      max_transition : [num [lindex $slews end]];" \
-                    {*}[related_lines $cell 6] "    \}"
+                set before [expr {$pin in $analog ? {"      is_analog : true;"} : {}}]
+                lappend lines {*}[input_pin_lines $cell $data $pin $before \
+                    [list "      max_transition : [num [lindex $slews end]];"]]
             }
             foreach {output function} [dict get $cell outputs] {
                 lappend lines {*}[output_lines $name $cell $data $output $function $analog $vdd]

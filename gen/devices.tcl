@@ -166,6 +166,11 @@ proc devices::columns {device parity} {
     return $out
 }
 
+proc devices::centre_x {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
 proc devices::centre_y {rect} {
     lassign $rect x1 y1 x2 y2
     return [expr {($y1 + $y2) / 2.0}]

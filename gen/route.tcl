@@ -76,3 +76,32 @@ proc route::pin {name layer x1 y1 x2 y2 class use} {
     port class $class
     port use $use
 }
+
+# mcon on li1 at (x, y) with its met1 landing
+proc route::contact {x y} {
+    variable mcon_size
+    set h [expr {$mcon_size / 2.0}]
+    li [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    m1 [expr {$x - $h - 0.06}] [expr {$y - $h - 0.03}] [expr {$x + $h + 0.06}] [expr {$y + $h + 0.03}]
+}
+
+# met1 wires between centre points, carried 0.07 past each end so that corners are square
+proc route::hwire {y x1 x2} {
+    m1 [expr {min($x1, $x2) - 0.07}] [expr {$y - 0.07}] [expr {max($x1, $x2) + 0.07}] [expr {$y + 0.07}]
+}
+
+proc route::vwire {x y1 y2} {
+    m1 [expr {$x - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {$x + 0.07}] [expr {max($y1, $y2) + 0.07}]
+}
+
+# li1 contact at (x, low) up to met1 at (x, high) over met2
+proc route::riser {x low high} {
+    contact $x $low
+    foreach y [list $low $high] {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    m2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $high
+}

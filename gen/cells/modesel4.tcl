@@ -82,65 +82,64 @@ proc cells::modesel4 {params} {
 
     set x_ml [expr {($g2 + $g3) / 2.0}]
     set x_mh [expr {($g4 + $g5) / 2.0}]
-    set x_v1 [centre $n_left2]
-    set x_v2 [centre $n_left4]
+    set x_v1 [devices::centre_x $n_left2]
+    set x_v2 [devices::centre_x $n_left4]
 
     # S0: both S0 gates on met1 along the contact row
-    set s0_a [centre $licon1]
-    set s0_b [centre $licon2]
-    contact $s0_a $row
-    contact $s0_b $row
-    hwire $row $s0_a $s0_b
+    set s0_a [devices::centre_x $licon1]
+    set s0_b [devices::centre_x $licon2]
+    route::contact $s0_a $row
+    route::contact $s0_b $row
+    route::hwire $row $s0_a $s0_b
 
     # S0B: inverter output up to the select track, down to both S0B gates
-    set s0b_out [centre $n_right1]
-    contact $s0b_out $select
-    set s0b_a [centre $licon3]
-    set s0b_b [centre $licon4]
-    hwire $select $s0b_out $s0b_b
+    set s0b_out [devices::centre_x $n_right1]
+    route::contact $s0b_out $select
+    set s0b_a [devices::centre_x $licon3]
+    set s0b_b [devices::centre_x $licon4]
+    route::hwire $select $s0b_out $s0b_b
     foreach xg [list $s0b_a $s0b_b] {
-        contact $xg $row
-        vwire $xg $row $select
+        route::contact $xg $row
+        route::vwire $xg $row $select
     }
 
     # S1: both S1 gates over the select track
-    set s1_a [centre $licon5]
+    set s1_a [devices::centre_x $licon5]
     set s1_b [expr {[lindex $licon7 2] + 0.055}]
-    route::li [lindex $licon7 0] [lindex $licon7 1] [expr {$s1_b + 0.085}] [lindex $licon7 3]
-    hwire $select $s1_a $s1_b
+    route::hwire $select $s1_a $s1_b
     foreach xg [list $s1_a $s1_b] {
-        contact $xg $row
-        vwire $xg $row $select
+        route::contact $xg $row
+        route::vwire $xg $row $select
     }
 
     # S1B: inverter output to the S1B gate along the contact row
-    set s1b_out [centre $n_left7]
-    set s1b_gate [centre $licon6]
-    contact $s1b_out $row
-    contact $s1b_gate $row
-    hwire $row $s1b_gate $s1b_out
+    set s1b_out [devices::centre_x $n_left7]
+    set s1b_gate [devices::centre_x $licon6]
+    route::contact $s1b_out $row
+    route::contact $s1b_gate $row
+    route::hwire $row $s1b_gate $s1b_out
 
     # ML: low side on met1, up to the high side over met2
-    contact $x_ml $ml_low
-    contact [centre $n_right6] $ml_low
-    hwire $ml_low $x_ml [centre $n_right6]
-    riser $x_ml $cross $ml_high
-    contact $x_mh $ml_high
-    hwire $ml_high $x_ml $x_mh
+    route::contact $x_ml $ml_low
+    route::contact [devices::centre_x $n_right6] $ml_low
+    route::hwire $ml_low $x_ml [devices::centre_x $n_right6]
+    route::riser $x_ml $cross $ml_high
+    route::contact $x_mh $ml_high
+    route::hwire $ml_high $x_ml $x_mh
 
     # MH: from the low side up, across to both high side columns
-    riser $x_mh $cross $mh_high
-    contact $x_ml $mh_high
-    contact [centre $p_right6] $mh_high
-    hwire $mh_high $x_ml [centre $p_right6]
+    route::riser $x_mh $cross $mh_high
+    route::contact $x_ml $mh_high
+    route::contact [devices::centre_x $p_right6] $mh_high
+    route::hwire $mh_high $x_ml [devices::centre_x $p_right6]
 
     # V1 and V2 cross from one column's NMOS to the other's PMOS
-    riser $x_v1 $cross $v1_high
-    contact [centre $p_left4] $v1_high
-    hwire $v1_high $x_v1 [centre $p_left4]
-    riser $x_v2 $cross $v2_high
-    contact [centre $p_left2] $v2_high
-    hwire $v2_high [centre $p_left2] $x_v2
+    route::riser $x_v1 $cross $v1_high
+    route::contact [devices::centre_x $p_left4] $v1_high
+    route::hwire $v1_high $x_v1 [devices::centre_x $p_left4]
+    route::riser $x_v2 $cross $v2_high
+    route::contact [devices::centre_x $p_left2] $v2_high
+    route::hwire $v2_high [devices::centre_x $p_left2] $x_v2
 
     # pins
     set a1 [expr {[template::pin_track 0] - 0.085}]
@@ -159,37 +158,4 @@ proc cells::modesel4 {params} {
 
     frame::order_ports {S1 S0 V1 V2 VG VPWR VSS VVSS}
     return $sites
-}
-
-proc cells::centre {rect} {
-    lassign $rect x1 - x2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-# mcon on li1 at (x, y) with its met1 landing
-proc cells::contact {x y} {
-    set h [expr {$template::licon_size / 2.0}]
-    route::li [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    route::rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    route::m1 [expr {$x - $h - 0.06}] [expr {$y - $h - 0.03}] [expr {$x + $h + 0.06}] [expr {$y + $h + 0.03}]
-}
-
-# met1 wires between centre points, carried 0.07 past each end so that corners are square
-proc cells::hwire {y x1 x2} {
-    route::m1 [expr {min($x1, $x2) - 0.07}] [expr {$y - 0.07}] [expr {max($x1, $x2) + 0.07}] [expr {$y + 0.07}]
-}
-
-proc cells::vwire {x y1 y2} {
-    route::m1 [expr {$x - 0.07}] [expr {min($y1, $y2) - 0.07}] [expr {$x + 0.07}] [expr {max($y1, $y2) + 0.07}]
-}
-
-# li1 contact at (x, low) up to met1 at (x, high) over met2
-proc cells::riser {x low high} {
-    contact $x $low
-    foreach y [list $low $high] {
-        route::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        route::m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        route::m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    route::m2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $high
 }
