@@ -16,8 +16,9 @@ each with its severity, its fix or the reason for none, and the test or run
 that covers it. Where the part that carries a fix is not built yet, the last
 column names that part, and the case stands on the pending list. Rows R1 to
 R14 come from the review of the plan, B1 to B3 from its second review, T1 to
-T3 from the review of the revised plan, and L1 to L13 from faults of the
-library's own cells and its block flow. The review of the plan worked its figures on lumped
+T3 from the review of the revised plan, L1 to L13 from faults of the
+library's own cells and its block flow, and U1 to U6 from the review of the
+plan of the second release. The review of the plan worked its figures on lumped
 models, not on the library's cells, and a figure of rows R1 to R14 was not
 reproduced here unless the row names the run that reproduced it.
 
@@ -437,3 +438,70 @@ reproduced here unless the row names the run that reproduced it.
        inserts any. In chain32 it inserts none.
      - Unit test chain32_flow_repair_inserts (an inv_x1 driving forty
        inputs stops the flow); routed check of chain32.
+   * - U1
+     - rdff_x1 with RETN wired straight to the slave's gating: CLK rises with
+       RETN low, so the slave stays closed and Q keeps 0, then RETN rises
+       while CLK is still high and the slave opens at once, so Q takes D.
+       The ff group says that Q waits for the next rising edge, and the arcs
+       check builds exactly this race for the hold of RETN.
+     - high
+     - RETN passes an always-on latch that is open while CLK is low before
+       it reaches the slave's gating, as in a clock-gating cell.
+     - Arcs check of rdff_x1 (setup and hold of RETN against CLK). Not built
+       yet: rdff_x1 stands on the pending list.
+   * - U2
+     - A fault that moves the slave latch of rdff_x1 to VVSS is never caught
+       by a count of the states kept in Snore, Dream and Sleep, because a
+       cross-coupled pair on the load's VVSS keeps both states in every mode
+       at both corners (Snore VVSS 0.596 V at tt_085C_1v80, 0.063 V at
+       ss_115C_1v60), and Q moves by 0.5 % of VDD.
+     - high
+     - The retention bench also sleeps once with VVSS driven to VPWR, the
+       full loss of the gated supply, and counts the states read back.
+     - Spec rows rdff_retained_off and rdff_q_excursion; fault gated_slave.
+       Not built yet: the rows, the bench and the fault stand on the pending
+       list.
+   * - U3
+     - With modesel4, iso_x1 and aobuf_x4 kept from synthesis and only
+       inv_x1, buf_x4 and tie left, ABC cannot map a two-input function and
+       stops on an assertion, so a mapping test would fail on the clean
+       library. A multiplexer alone maps to NAND and inverters once a NAND
+       exists, so it would not catch a selector left usable.
+     - high
+     - The mapping test lands with the NAND and NOR cells, and its netlist
+       holds modesel4's own function beside an AND. A Yosys error fails the
+       test.
+     - The mapping test and the fault usable_selector. Not built yet: both
+       stand on the pending list.
+   * - U4
+     - Yosys reads the ff group of rdff_x1, whose next state is
+       (D&RETN)|(IQ&!RETN), as a flip-flop with an enable. It wires a
+       counter's enable to RETN and ties the LFSR's RETN high, the RETN port
+       drives nothing, and the routed LVS, which compares against that
+       netlist, passes.
+     - high
+     - Blocks are mapped with ``dffunmap -ce-only`` before ``dfflibmap``, so
+       every RETN comes out tied high, and the block flow connects every
+       RETN pin to the buffered RETN net and stops if one is on another net.
+     - A unit test of the block flow with a RETN planted on a data net. Not
+       built yet: counter16 stands on the pending list.
+   * - U5
+     - The plan's table of CI time summed to 34 to 44 minutes, had no row
+       for the sweep, the study or the datasheets, and the second release
+       adds a corner, five cells and a block. A transistor-level run of
+       counter16 alone could take 10 minutes.
+     - high
+     - The estimate is replaced by the measured time of .ci/run on two
+       cores, which each issue reports. A step that would take the run past
+       45 minutes moves its longest own run into ``make study``, where
+       counter16's transistor-level run belongs.
+     - The time of .ci/run on two cores in each closing note.
+   * - U6
+     - A VVPWR track on met2 at y = 4.11 to 4.39 um would short modesel4's
+       V2 wire (x 3.40 to 3.54 um, y 1.93 to 4.55 um) and an inner pad, and
+       pass 0.09 um from V1's pad, against met2's spacing of 0.14 um.
+     - medium
+     - modesel4 is routed again before the track is added, and a unit test
+       keeps y = 3.97 to 4.53 um free of met2 in every cell.
+     - drc of modesel4 and the unit test of the band. Not built yet: the
+       track stands on the pending list.

@@ -25,15 +25,43 @@ cells) and the design review. Items that are not built or not met yet are listed
 
 ## Building
 
-    make                 # every cell's layout, LEF, schematic, Liberty and Verilog views, and the
-                         # routed block chain32, into build/
-    make check           # the sweep, study and datasheets, the unit tests, then both sign-off runs
-    make update          # copy the views just built over the committed ones
-    make foot FINGERS=24 W=1.20 L=0.25 NAME=foot_n24_w120_l25
-    make sweep           # the footers of signoff/sweep.list, which make check judges too
-    make picture         # doc/chain32.png from the routed block's GDS
-    make study           # the study's tables (doc/study.rst) into build/study/
-    make datasheets      # a datasheet of every cell into build/datasheets/
+| command | what it does |
+|---|---|
+| `make` | every cell's layout, LEF, footer schematic, Liberty and Verilog views, and the routed block chain32, into build/ |
+| `make cells` | the layout (GDS and .mag) and LEF of every cell |
+| `make views` | the LEF of every cell and the site, and the footers' CDL schematics |
+| `make char` | the Liberty files at both corners and the Verilog models, from the extracted netlists |
+| `make block` | the routed block chain32 (odb, DEF and GDS) |
+| `make check` | the sweep, study and datasheets, the unit tests, then both sign-off runs |
+| `make test` | the unit tests (tests/run.tcl), after building what `make` builds |
+| `make update` | copy the views, tables and pages just built over the committed ones |
+| `make foot FINGERS=24 W=1.20 L=0.25 NAME=foot_n24_w120_l25` | one footer at any drive, below |
+| `make sweep` | the footers of signoff/sweep.list and their routed block, which make check judges too |
+| `make study` | the study's tables (doc/study.rst) into build/study/ |
+| `make study-split-sizing` | the leakage split and the footer sizing guide alone |
+| `make study-kit` | the comparison with the kit's cells alone |
+| `make datasheets` | a datasheet of every cell into build/datasheets/ |
+| `make picture` | draws doc/chain32.png again from the routed block's GDS, over the committed picture |
+| `make clean` | removes build/ |
+
+Only the footers' CDL schematics are generated (by cells/schematic.tcl from their fingers, W and
+L). The other cells' schematics in cells/ are written as CDL sources.
+
+Every build works in build/, in folders of its own:
+
+| folder | contents |
+|---|---|
+| build/gds, build/mag, build/lef, build/cdl | the cells' layout, LEF and generated schematics |
+| build/extracted | netlists with parasitics from `signoff extract`, which the characteriser and the study simulate |
+| build/char/CORNER | the characterisation decks and measurements of each cell |
+| build/lib, build/verilog | the Liberty files and Verilog models |
+| build/chain32 | the routed block chain32 |
+| build/sweep | every view of the sweep's footers, its configuration, bench, netlist and routed block |
+| build/foot/NAME | every view of one footer that `make foot` built |
+| build/study, build/attempts | the study's runs and tables, and the runs of the recorded attempts |
+| build/datasheets | the datasheets |
+| build/work, build/log | work folders of single builds, and their logs |
+| build/signoff | the reports of `signoff run` |
 
 The build needs Magic, Netgen, KLayout, ngspice and OpenROAD on PATH, the KLayout Python module
 for `python3` (or for `$(PYTHON)`), and the sky130A kit under `$PDK_ROOT`.
@@ -66,9 +94,17 @@ of these with a fresh build.
 
 The project needs the sign-off command `signoff`, which `make check` runs as
 `signoff run signoff/deepfooter.toml` and `signoff run signoff/sweep.toml`. Its last line is the
-verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
-signoff/pending.
+verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in signoff/pending, and `signoff` then exits 0, as it does on a pass.
+
+The library's run ends in `SIGNOFF OPEN`. Five rows of the specification at ss_115C_1v60
+(vgnd_span_ss, leak_dream_snore_ss, leak_sleep_dream_ss, leak_active_sleep_ss and
+wake_snore_dream_ss) are missed there, because the gated cells' junctions to the substrate leak
+around any footer, and they stand in signoff/pending with their figures and recorded attempts.
+The cells, rows and faults of the second release that are not built yet stand there too. The
+sweep's run ends in `SIGNOFF PASS`.
 
 `make check` is the test command, and `.ci/run` calls it. It runs the unit tests, then
 `signoff run signoff/deepfooter.toml` on the library and `signoff run signoff/sweep.toml` on
-the footers of the sweep list.
+the footers of the sweep list. It exits 0 on `SIGNOFF OPEN`, so a green `make check` is not a
+sign-off of the library.
