@@ -68,7 +68,7 @@ proc records::levels {} {
     return $found
 }
 
-# figure, min and corners of one row of the locked limits
+# bench, figure, min and corners of one row of the locked limits
 proc records::row {name} {
     variable limits
     set blocks {}
@@ -86,8 +86,12 @@ proc records::row {name} {
         if {![regexp -line {^\s*name\s*=\s*"([^"]*)"} $block -> row] || $row ne $name} {
             continue
         }
-        if {![regexp -line {^\s*figure\s*=\s*"modes\.([A-Za-z0-9_]+)"} $block -> figure]} {
-            error "row $name of $limits is not a figure of the modes bench"
+        if {![regexp -line {^\s*figure\s*=\s*"([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)"} $block -> bench figure]} {
+            error "row $name of $limits names no figure of a bench"
+        }
+        if {![dict exists $attempts::figures $bench]} {
+            error "row $name of $limits is a figure of the $bench bench,\
+                and attempts run under the [join [dict keys $attempts::figures] { and }] benches alone"
         }
         if {![regexp -line {^\s*min\s*=\s*([-+.0-9eE]+)\s*$} $block -> min]} {
             error "row $name of $limits has no min"
@@ -96,7 +100,7 @@ proc records::row {name} {
         if {[regexp -line {^\s*corners\s*=\s*\[([^\]]*)\]} $block -> list]} {
             set corners [regexp -all -inline {[A-Za-z0-9_]+} $list]
         }
-        return [dict create figure $figure min $min corners $corners]
+        return [dict create bench $bench figure $figure min $min corners $corners]
     }
     error "no row $name in $limits"
 }
@@ -133,8 +137,9 @@ proc records::check {path} {
     if {![file isfile $deck]} {
         error "$path: no deck $deck"
     }
-    if {[dict get $record command] ne "tclsh $runner $deck"} {
-        error "$path: the command is not 'tclsh $runner $deck'"
+    set command "tclsh $runner [dict get $row bench] $deck"
+    if {[dict get $record command] ne $command} {
+        error "$path: the command is not '$command'"
     }
 
     lassign [levels] v1 v2
@@ -189,29 +194,27 @@ proc records::all {folder} {
     return $paths
 }
 
-# each record's deck run once at both corners; the figures of every record's deck by corner
+# each deck run once under each bench that its records name, at both corners
 proc records::verify {paths} {
     set records [dict create]
-    set decks {}
+    set setups [dict create]
     foreach path $paths {
         set record [check $path]
+        set setup [list [dict get [row [dict get $record row]] bench] [dict get $record deck]]
         dict set records $path $record
-        set deck [dict get $record deck]
-        if {$deck ni $decks} {
-            lappend decks $deck
-        }
+        dict set setups $path $setup
     }
     set runs {}
-    foreach deck $decks {
+    foreach setup [lsort -unique [dict values $setups]] {
         foreach corner $attempts::corners {
-            lappend runs [list $deck $corner]
+            lappend runs [list {*}$setup $corner]
         }
     }
     set results [attempts::run_all $runs]
     dict for {path record} $records {
         set figures [dict create]
         foreach corner $attempts::corners {
-            dict set figures $corner [dict get $results [list [dict get $record deck] $corner]]
+            dict set figures $corner [dict get $results [list {*}[dict get $setups $path] $corner]]
         }
         compare $path $record $figures
     }

@@ -1,6 +1,6 @@
-# an attempt deck under the modes bench, on the extracted cells at each corner
+# an attempt deck under the modes or vgnd bench, on the extracted cells at each corner
 #   make -j2 cells; signoff extract signoff/deepfooter.toml inv_x1 foot_x2 foot_x4 modesel4
-#   tclsh study/attempts/run.tcl DECK [CORNER ...]
+#   tclsh study/attempts/run.tcl BENCH DECK [CORNER ...]
 
 set attempts_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $attempts_root tests/lib/spice.tcl]
@@ -14,16 +14,28 @@ namespace eval attempts {
     # leakage by about 0.1 %
     variable init {{set ngbehavior=hsa} {set ng_nomodcheck}}
 
-    # what the modes bench prints; a ratio over 0 and the spacing may be left out by the bench
+    # what each bench prints; the modes bench may leave out a ratio over 0 and the spacing
     variable modes {snore dream sleep active}
     variable mode_figures {leak_pa vg_v vvss_v wake_from_v wake_ns wake_energy_fj wake_charge_fc resupply_fj}
     variable figures {
-        vg_error_mv wake_sleep_ns leak_inversions wake_inversions gmin_shift_mv
+        modes {vg_error_mv wake_sleep_ns leak_inversions wake_inversions gmin_shift_mv}
+        vgnd {rising_steps span_v vvss_at_0v_v gmin_shift_mv}
     }
     variable optional {
-        leak_dream_over_snore leak_sleep_over_dream leak_active_over_sleep wake_snore_over_dream
-        wake_dream_over_sleep gap_spread_pct
+        modes {
+            leak_dream_over_snore leak_sleep_over_dream leak_active_over_sleep wake_snore_over_dream
+            wake_dream_over_sleep gap_spread_pct
+        }
+        vgnd {}
     }
+}
+
+proc attempts::bench {name} {
+    variable figures
+    if {![dict exists $figures $name]} {
+        error "attempts run under the [join [dict keys $figures] { and }] benches, not '$name'"
+    }
+    return [file normalize benches/$name.sp]
 }
 
 # the lines of a file with its includes in place, each resolved from its own file's folder
@@ -65,19 +77,21 @@ proc attempts::defined {lines} {
     return $names
 }
 
-# The run deck: corner, extracted cells, then the attempt with the modes bench that it includes.
+# The run deck: corner, extracted cells, the attempt, then the bench.
 # A cell that the attempt defines itself is included as CELL_extracted, so that the attempt's
 # definition can wrap it. ngspice keeps the first of two definitions of a subcircuit and says
 # nothing, so a name defined twice is refused.
-proc attempts::deck {path corner} {
+proc attempts::deck {bench path corner} {
     variable cells
     variable extracted
+    set bench_deck [bench $bench]
     lassign [spice::corner_setting $corner] process temp vdd
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
     set models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
     set body [lrange [expand [file normalize $path]] 1 end]
+    lappend body "* from $bench_deck" {*}[expand $bench_deck]
     set own [defined $body]
     foreach name $own {
         if {[string match sky130_* $name]} {
@@ -85,7 +99,7 @@ proc attempts::deck {path corner} {
         }
     }
 
-    set lines [list "* attempt $path at $corner" ".lib \"$models\" $process" ".temp $temp" ".param vdd=$vdd"]
+    set lines [list "* attempt $path under $bench at $corner" ".lib \"$models\" $process" ".temp $temp" ".param vdd=$vdd"]
     foreach cell $cells {
         set netlist [file normalize $extracted/$cell.spice]
         if {![file isfile $netlist]} {
@@ -114,22 +128,25 @@ proc attempts::deck {path corner} {
 
 # figures that the bench prints, each once and as a number; a ratio or the spacing that the
 # bench leaves out is absent from the result
-proc attempts::parse {output} {
+proc attempts::parse {bench output} {
     variable modes
     variable mode_figures
     variable figures
     variable optional
+    bench $bench
     if {[regexp -nocase -line {^.*(\merror\M|aborted|failed).*$} $output line]} {
         error "ngspice reported: [string trim $line]"
     }
-    set required $figures
-    foreach mode $modes {
-        foreach name $mode_figures {
-            lappend required ${mode}_$name
+    set required [dict get $figures $bench]
+    if {$bench eq "modes"} {
+        foreach mode $modes {
+            foreach name $mode_figures {
+                lappend required ${mode}_$name
+            }
         }
     }
     set found [spice::figures $output $required]
-    foreach name $optional {
+    foreach name [dict get $optional $bench] {
         if {[regexp -line "^\\s*$name\\s*=" $output]} {
             dict set found $name [dict get [spice::figures $output [list $name]] $name]
         }
@@ -137,12 +154,17 @@ proc attempts::parse {output} {
     return $found
 }
 
-proc attempts::folder {path corner} {
-    return build/attempts/[file rootname [file tail $path]]/$corner
+proc attempts::named {job} {
+    lassign $job bench path corner
+    return "$path under $bench at $corner"
 }
 
-# Runs of {deck corner}, two at a time, each with one ngspice thread; the figures of each run by
-# its pair. Every run is finished before a failure is raised, so that no ngspice is left behind.
+proc attempts::folder {bench path corner} {
+    return build/attempts/$bench/[file rootname [file tail $path]]/$corner
+}
+
+# Runs of {bench deck corner}, two at a time, each with one ngspice thread; the figures of each run by
+# its job. Every run is finished before a failure is raised, so that no ngspice is left behind.
 proc attempts::run_all {runs {width 2}} {
     variable pending $runs
     variable running 0
@@ -153,7 +175,7 @@ proc attempts::run_all {runs {width 2}} {
         while {$running < $width && [llength $pending] > 0} {
             set pending [lassign $pending job]
             if {[catch {start $job} message]} {
-                lappend failures "[join $job { at }]: $message"
+                lappend failures "[named $job]: $message"
             }
         }
         if {$running > 0} {
@@ -169,9 +191,9 @@ proc attempts::run_all {runs {width 2}} {
 proc attempts::start {job} {
     variable init
     variable running
-    lassign $job path corner
-    set folder [folder $path $corner]
-    set text [deck $path $corner]
+    lassign $job bench path corner
+    set folder [folder $bench $path $corner]
+    set text [deck $bench $path $corner]
     file delete -force $folder
     file mkdir $folder
     set f [open $folder/run.sp w]
@@ -201,9 +223,9 @@ proc attempts::collect {pipe job folder output} {
     puts $f $output
     close $f
     if {$status} {
-        lappend failures "[join $job { at }]: ngspice failed on $folder/run.sp: [string range $output end-600 end]"
-    } elseif {[catch {parse $output} figures]} {
-        lappend failures "[join $job { at }]: $figures ($folder/run.out)"
+        lappend failures "[named $job]: ngspice failed on $folder/run.sp: [string range $output end-600 end]"
+    } elseif {[catch {parse [lindex $job 0] $output} figures]} {
+        lappend failures "[named $job]: $figures ($folder/run.out)"
     } else {
         dict set results $job $figures
     }
@@ -212,19 +234,20 @@ proc attempts::collect {pipe job folder output} {
 
 proc attempts::main {arguments} {
     variable corners
-    if {[llength $arguments] < 1} {
-        error "usage: tclsh study/attempts/run.tcl DECK \[CORNER ...\]"
+    if {[llength $arguments] < 2} {
+        error "usage: tclsh study/attempts/run.tcl BENCH DECK \[CORNER ...\]"
     }
-    set arguments [lassign $arguments path]
+    set arguments [lassign $arguments bench path]
+    bench $bench
     if {[llength $arguments] > 0} {
         set corners $arguments
     }
     foreach corner $corners {
         spice::corner_setting $corner
     }
-    set results [run_all [lmap corner $corners {list $path $corner}]]
+    set results [run_all [lmap corner $corners {list $bench $path $corner}]]
     foreach corner $corners {
-        dict for {name value} [dict get $results [list $path $corner]] {
+        dict for {name value} [dict get $results [list $bench $path $corner]] {
             puts "$corner $name = $value"
         }
     }

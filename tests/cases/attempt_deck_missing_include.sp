@@ -1,2 +1,2 @@
-* stand-in attempt: a bench that is not there
-.include ../../benches/no_such_bench.sp
+* stand-in attempt: a cell file that is not there
+.include ../../cells/no_such_cell.sp

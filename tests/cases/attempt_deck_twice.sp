@@ -2,4 +2,3 @@
 .subckt chain7 in out vdd vss vvss
 xa in out vdd vss vvss inv_x1
 .ends chain7
-.include ../../benches/modes.sp

@@ -3,7 +3,7 @@ attempt = "stand-in record for the unit tests"
 v1_v = 0.096
 v2_v = 0.159
 deck = "study/attempts/decks/no_such_deck.sp"
-command = "tclsh study/attempts/run.tcl study/attempts/decks/no_such_deck.sp"
+command = "tclsh study/attempts/run.tcl modes study/attempts/decks/no_such_deck.sp"
 meets_row = false
 reason = "a record whose checks all hold without a run"
 

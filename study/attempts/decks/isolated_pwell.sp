@@ -1,4 +1,4 @@
-* isolated_pwell: the load's NMOS bodies on VVSS in a deep n-well tied to VPWR, under the modes bench, V1, V2 and the load as chosen
+* isolated_pwell: the load's NMOS bodies on VVSS in a deep n-well tied to VPWR, for the modes and vgnd benches
 * This netlist stands in for a layout. The region is the load's 77 cells as eleven rows of seven
 * (9.66 um by 59.84 um), without taps or the deep n-well's margins, which would only add to its
 * junctions. The rows' VSS rail carries the p-well ties, so each inverter's VSS pin is on VVSS.
@@ -18,5 +18,3 @@ ewell well_bias 0 vdd vvss 1
 vwell well_bias well_cathode 0
 xisolated_well 0 well_cathode sky130_fd_pr__model__parasitic__diode_pw2dn area=253.97 perim=168.5
 fwell vdd vvss vwell 1
-
-.include ../../../benches/modes.sp
