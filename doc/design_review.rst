@@ -293,13 +293,16 @@ reproduced here unless the row names the run that reproduced it.
      - The search runs before the records. Each record names V1, V2 and its
        deck, and a unit test fails when a record's figures differ from a
        fresh run of its deck.
-     - Twelve records in study/attempts/, three for each row that misses at
-       ss with the chosen pair (a footer at L 0.50 um, foot_x2, an isolated
-       p-well), each naming V1, V2 and its deck. The unit tests in
-       tests/test_attempts.tcl run each deck again at both corners and fail
-       on a figure that moved by more than 1e-4 of itself, on levels that
-       differ from benches/levels.sp and on a record for a tt row. The
-       figures of the case are from ``tclsh study/probes/mode_leakage.tcl``.
+     - Fifteen records in study/attempts/, three for each row that misses at
+       ss with the chosen pair, each naming V1, V2 and its deck. The four
+       modes rows try a footer at L 0.50 um, foot_x2 and an isolated p-well,
+       and vgnd_span_ss tries the same footer, pfet_01v8 pull-ups and the
+       isolated p-well. The unit tests in tests/test_attempts.tcl run each
+       deck again under its row's bench at both corners and fail on a figure
+       that moved by more than 1e-4 of itself, on levels that differ from
+       benches/levels.sp, on a record for a tt row and on a bench other than
+       modes and vgnd. The figures of the case are from
+       ``tclsh study/probes/mode_leakage.tcl``.
    * - L1
      - The tap's implants met the neighbours' at the frame's implant edge, and
        NSDM and PSDM corners of the tap and its neighbours touched at a point
@@ -374,7 +377,11 @@ reproduced here unless the row names the run that reproduced it.
      - Spec rows vgnd_span at tt and vgnd_span_ss at ss (vgnd bench). The
        figures with and without the footer, for either pull-up, are from
        ``tclsh study/probes/pullup_threshold.tcl``, which runs
-       study/probes/vgnd_without_footer.sp at each corner.
+       study/probes/vgnd_without_footer.sp at each corner. The three
+       attempts of study/attempts/vgnd_span_ss/ put the span at ss at
+       0.059 V (footer at L 0.50 um), 1.299 V (pfet_01v8 pull-ups, with
+       Active leakage of 135774 pA against 682.0 pA) and 1.592 V (isolated
+       p-well, 3812.3 pA).
    * - L8
      - Footers generated at some drives failed KLayout's npc.2 (NPC spacing
        below 0.27 um), among them the README's example of 24 fingers of W

@@ -177,16 +177,75 @@ around the footer, so Active over Snore leakage is only 1.155 and Snore's VVSS o
 The misses stand in signoff/pending, each with its figures and the
 junction currents that explain it (``tclsh study/probes/junction_split.tcl``). About 404 pA
 of every mode's leakage at ss_115C_1v60 is junction current that no footer gates, against
-33 pA at tt_085C_1v80. Three attempts for each of these rows, a footer at L 0.50 um, foot_x2
-in place of foot_x4 and an isolated p-well, are recorded in study/attempts/ and run again by
-tests/test_attempts.tcl. Two of them meet one row each, but at the cost of another bound:
-foot_x2 gives leak_active_sleep_ss 1.114 with the footer at 6 % of the load's NMOS width
-instead of 12 %, and the isolated p-well gives leak_dream_snore_ss 1.107 at 5.2 times the
-leakage, because the deep n-well's own junction to the substrate is never gated.
+33 pA at tt_085C_1v80. Each of these rows stands on three attempts (see `Attempts at the
+slow corner`_).
 
 The pair lies on two of the search's bounds, so its margins are thin. Active over Sleep
 leakage at tt is 1.303 against the search's 1.3, and the gap spread is 24.1 % against the
 row's 25 %.
+
+Attempts at the slow corner
+---------------------------
+
+A row that misses at ss_115C_1v60 alone stands on three attempts at a cure, each recorded in
+study/attempts/ROW/ATTEMPT.toml with V1, V2, its deck, the command that ran it, its figures
+at both corners, whether it meets the row and what it costs. A deck in study/attempts/decks/
+holds only the attempt's own cells and devices. ``tclsh study/attempts/run.tcl BENCH DECK``
+runs it under the modes or the vgnd bench on the extracted cells at both corners, so one deck
+serves rows of either bench. tests/test_attempts.tcl runs every deck again under each bench
+that its records name and fails on a figure that moved by more than 1e-4 of itself.
+
+The four modes rows are tried with a footer at L 0.50 um, foot_x2 in place of foot_x4 and an
+isolated p-well. Two of these meet one row each, but at the cost of another bound. foot_x2
+gives leak_active_sleep_ss 1.114 with the footer at 6 % of the load's NMOS width instead of
+12 %, and the isolated p-well gives leak_dream_snore_ss 1.107 at 5.2 times the leakage,
+because the deep n-well's own junction to the substrate is never gated.
+
+vgnd_span_ss misses too. With the footer gate at 0 V the vgnd bench settles VVSS at 63.0 mV
+at ss_115C_1v60, against 589.7 mV at tt_085C_1v80 (``signoff sim signoff/deepfooter.toml
+vgnd --corner CORNER``), and VVSS with the gate at VDD is within 0.1 mV of ground at both
+corners. Without a footer VVSS is still 68 mV (``tclsh study/probes/pullup_threshold.tcl``),
+so no change to the footer can meet the row. The attempts below are the records in
+study/attempts/vgnd_span_ss/. Active leakage and wake-up come from the modes bench, through
+``signoff sim signoff/deepfooter.toml modes`` for the drawn cells, the records of the modes
+rows for the footer and the p-well, and ``tclsh study/attempts/run.tcl modes
+study/attempts/decks/standard_pullups.sp`` for the pull-ups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - span at ss_115C_1v60 (V)
+     - span at tt_085C_1v80 (V)
+     - Active leakage at ss_115C_1v60 (pA)
+     - Snore wake-up at ss_115C_1v60 (ns)
+   * - none (drawn cells)
+     - 0.063
+     - 0.590
+     - 682.0
+     - 0.234
+   * - footer at L 0.50 um
+     - 0.059
+     - 0.692
+     - 682.0
+     - 0.602
+   * - pull-ups of pfet_01v8 in place of pfet_01v8_hvt
+     - 1.299
+     - 1.537
+     - 135774
+     - 0.525
+   * - isolated p-well
+     - 1.592
+     - 1.714
+     - 3812.3
+     - 0.911
+
+With the pull-ups, Snore's VVSS on the vgnd bench is 1.299 V at ss_115C_1v60 and 1.537 V at
+tt_085C_1v80. ``tclsh study/probes/pullup_threshold.tcl``, which swaps the model in the
+extracted inv_x1 instead, gives the same. The two attempts that meet the row raise Active
+leakage at ss_115C_1v60 by 5.6 times (the isolated p-well) and 199 times (the pull-ups), and
+no cure is chosen. V1 and V2 do not enter the vgnd bench, but its records name them as every
+record does.
 
 State retention
 ---------------
@@ -273,3 +332,5 @@ Run time
 In two runs of ``signoff run signoff/deepfooter.toml --only spec -j 2`` on a shared machine,
 each run of the modes bench took 20 s to 26 s of one core at either corner, and the spacing
 bench 19 s to 24 s at tt_085C_1v80. The whole spec group took 62 s and 74 s on two cores.
+``tclsh tests/run.tcl 'attempts_*'`` runs the four attempt decks again under the benches that
+their records name, twelve runs two at a time, and took 358 s on the same kind of machine.
