@@ -109,7 +109,8 @@ foot:
 	$(TCLSH) char/verilog.tcl $(FOOT)/lib/$(NAME)_tt_085C_1v80.lib $(FOOT)/verilog
 	@echo "make foot: $(NAME)'s views are in $(FOOT)"
 
-# the footer sweep of signoff/sweep.list, built here and judged by signoff/sweep.toml
+# the footer sweep of signoff/sweep.list; make sweep and make check use the configuration, bench
+# and block netlist generated here, and make update copies them over the committed ones
 build/sweep/rules.mk: signoff/sweep.list gen/sweep.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) gen/sweep.tcl rules signoff/sweep.list >$@
@@ -150,7 +151,7 @@ build/sweep/verilog.stamp: build/sweep/lib/sweep_tt_085C_1v80.lib char/verilog.t
 
 # the sweep's routed block: every footer of the list with taps and fill, by chain32's flow
 build/sweep/block/sweep.odb build/sweep/block/sweep.def &: blocks/chain32/flow.tcl blocks/chain32/rules.tcl \
-		blocks/sweep/settings.tcl blocks/sweep/sweep.v signoff/sweep.list gen/sweep.tcl \
+		blocks/sweep/settings.tcl build/sweep/sweep.v signoff/sweep.list gen/sweep.tcl \
 		$(SWEEP:%=build/sweep/lef/%.lef) build/lef/tap.lef build/lef/fill.lef build/lef/dfcore.lef
 	@mkdir -p build/sweep/block
 	SETTINGS=blocks/sweep/settings.tcl openroad -no_init -threads 1 -exit blocks/chain32/flow.tcl \
@@ -262,7 +263,7 @@ test: all
 check: all sweep study datasheets
 	$(MAKE) test
 	signoff run signoff/deepfooter.toml
-	signoff run signoff/sweep.toml
+	signoff run build/sweep/sweep.toml
 
 clean:
 	rm -rf build

@@ -1,16 +1,17 @@
-# the footer sweep's settings for the block flow blocks/chain32/flow.tcl: every footer of the
-# sweep list (LIST, signoff/sweep.list unless set) with its gate on the port vg, packed between
-# the taps of as many rows as they fill. The netlist (NETLIST, blocks/sweep/sweep.v unless set)
-# is generated from the list by tclsh gen/sweep.tcl block. No Liberty is read: the design links
-# its cells from their LEF, and every cell is placed by the flow itself.
+# settings of the footer sweep's block for blocks/chain32/flow.tcl
+
+# the netlist is the one that make sweep generates from the list, never the committed copy in
+# blocks/sweep, which only the rebuilt check reads and which is stale after a change of the list
 set design sweep
 set build [setting BUILD build/sweep/block]
-set netlist [setting NETLIST blocks/sweep/sweep.v]
+set netlist [setting NETLIST build/sweep/sweep.v]
 set list [setting LIST signoff/sweep.list]
 require $list
 source gen/sweep.tcl
 set footers [lmap footer [sweep::read_list $list] {lindex $footer 0}]
 set cells [list tap fill {*}$footers]
+
+# no Liberty: the footers link from their LEF, and the flow places every cell itself
 set liberty ""
 set lef_folders {build/lef build/sweep/lef}
 set row_count auto
