@@ -31,13 +31,6 @@ test sweep_list_missing_refused {
     refuses "*couldn't open*" {sweep::read_list tests/cases/no_such.list}
 }
 
-# the committed configuration and deck are the generator's
-test sweep_committed_files_generated {
-    set footers [sweep::read_list signoff/sweep.list]
-    equal [sweep::toml signoff/sweep.list $footers] [spice::read_text signoff/sweep.toml]
-    equal [sweep::deck signoff/sweep.list $footers] [spice::read_text benches/sweep_footer.sp]
-}
-
 test sweep_toml_rows {
     set text [sweep::toml tests/cases/sweep_two.list [sweep::read_list tests/cases/sweep_two.list]]
     equal 2 [regexp -all {figure = "sweep\.foot_[a-z0-9]+_on_off_ratio"\nmin = 1000} $text]

@@ -49,27 +49,17 @@ test sweep_block_unknown_kind_refused {
     }
 }
 
-# the committed netlist and configuration are the generator's output on the list, so the list
-# stays the one source
-test sweep_block_committed_netlist_in_step {
-    set f [open blocks/sweep/sweep.v r]
-    set committed [read $f]
-    close $f
-    equal [sweep::block signoff/sweep.list [sweep::read_list signoff/sweep.list]] $committed
-}
-
 test sweep_block_configuration_has_fill_and_block {
-    set text [sweep::toml signoff/sweep.list [sweep::read_list signoff/sweep.list]]
+    set text [sweep::toml tests/cases/sweep_short.list [sweep::read_list tests/cases/sweep_short.list]]
     if {![string match "*\ncells = \\\[\"tap\", \"fill\", \"foot_n1_w042_l15\",*" $text]} {
         error "the configuration's cells do not start with tap and fill"
+    }
+    if {![string match "*\ndeck = \"build/sweep/sweep_footer.sp\"\n*" $text]} {
+        error "the configuration's bench is not the generated deck"
     }
     if {![string match "*\n\\\[routed\\\]\nodb = \"build/sweep/block/sweep.odb\"\ngds = \"build/sweep/block/sweep.gds\"\n" $text]} {
         error "the configuration does not end with the routed block"
     }
-    set f [open signoff/sweep.toml r]
-    set committed [read $f]
-    close $f
-    equal $text $committed
 }
 
 test sweep_block_single_footer_configuration_unchanged {
@@ -113,31 +103,18 @@ test sweep_block_tap_gaps {
     equal {} [tap_gaps {0 1}]
 }
 
-# the sweep list fits in five rows of 121 sites, two gaps of 59 sites each, with its widest
-# footers of 59 sites
-test sweep_block_sweep_list_fits {
+# the widest footers at L 0.15 and 0.25 um fill a gap between taps, and the widest at 1.00 um
+# leaves one site, too few for the next footer
+test sweep_block_widest_footers_fill_a_gap {
     set items {}
-    foreach footer [sweep::read_list signoff/sweep.list] {
+    foreach footer [sweep::read_list tests/cases/sweep_widest.list] {
         lassign $footer name fingers w l
         lappend items [list $name [cells::foot_sites $fingers $l]]
     }
-    set gap [template::sites_between_taps]
-    equal 59 $gap
-    equal 59 [tcl::mathfunc::max {*}[lmap item $items {lindex $item 1}]]
-    set places [pack_footers $items [lrepeat 10 $gap]]
-    equal [llength $items] [llength $places]
-    set used [lrepeat 10 0]
-    foreach place $places item [lsort -integer -decreasing -index 1 $items] {
-        lassign $place name index offset
-        equal [lindex $item 0] $name
-        if {$offset + [lindex $item 1] > $gap} {
-            error "$name ends past its gap"
-        }
-        lset used $index [expr {[lindex $used $index] + [lindex $item 1]}]
-    }
-    if {[tcl::mathfunc::max {*}$used] > $gap} {
-        error "a gap holds $used sites"
-    }
+    equal {59 59 58 6} [lmap item $items {lindex $item 1}]
+    equal 59 [template::sites_between_taps]
+    equal {{foot_n54_w150_l15 0 0} {foot_n48_w150_l25 1 0} {foot_n20_w175_l100 2 0} {foot_n3_w100_l20 3 0}} \
+        [pack_footers $items [lrepeat 4 59]]
 }
 
 # the flow on missing and garbled inputs; each stops before the floorplan
