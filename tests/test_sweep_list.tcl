@@ -2,13 +2,11 @@ source tests/lib/spice.tcl
 
 # a changed list in a copy of the project, built as far as the routed block; the committed
 # copies keep the old list until make update
-test sweep_changed_list_reaches_block {
-    set copy build/tests/sweep_list
-    set footers {foot_n2_w042_l15 foot_n7_w080_l20 foot_n1_w175_l100}
+proc sweep_changed_build {copy list footers new} {
     set committed {signoff/sweep.toml benches/sweep_footer.sp blocks/sweep/sweep.v}
     foreach path $committed {
-        if {[string match "*foot_n7_w080_l20*" [spice::read_text $path]]} {
-            error "$path already names foot_n7_w080_l20, so the case tells nothing"
+        if {[string match "*$new*" [spice::read_text $path]]} {
+            error "$path already names $new, so the case tells nothing"
         }
     }
 
@@ -16,7 +14,7 @@ test sweep_changed_list_reaches_block {
     file delete -force $copy
     file mkdir $copy
     exec tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $copy
-    file copy -force tests/cases/sweep_changed.list $copy/signoff/sweep.list
+    file copy -force $list $copy/signoff/sweep.list
 
     # the caller's job server is not passed on, to keep the copy's make to one job
     if {[catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -j1 -C $copy \
@@ -52,4 +50,16 @@ test sweep_changed_list_reaches_block {
     foreach path $committed {
         equal [spice::read_text $path] [spice::read_text $copy/$path]
     }
+}
+
+# three footers in one row
+test sweep_changed_list_reaches_block {
+    sweep_changed_build build/tests/sweep_changed tests/cases/sweep_changed.list \
+        {foot_n2_w042_l15 foot_n7_w080_l20 foot_n1_w175_l100} foot_n7_w080_l20
+}
+
+# three footers too wide to share a gap, in two rows
+test sweep_changed_list_of_two_rows_reaches_block {
+    sweep_changed_build build/tests/sweep_changed_two_rows tests/cases/sweep_changed_two_rows.list \
+        {foot_n15_w059_l100 foot_n11_w050_l100 foot_n24_w120_l25} foot_n11_w050_l100
 }
