@@ -4,9 +4,9 @@ Footer sweep
 Footers can be generated at any drive that the generator accepts (see the
 Footer section of the cell template page). Twenty-two of them, listed in
 signoff/sweep.list, are built on every landing and judged by a second sign-off
-configuration, signoff/sweep.toml, with the same checks as the library:
-drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and spec, and
-routed on a block that places them all.
+run with the same checks as the library (drc, abutment, lvs, pex, lef,
+original, liberty, logic, rebuilt and spec), and they are routed together in a
+block that the routed check judges.
 
 The list reaches every limit and regime of the generator:
 
@@ -20,33 +20,104 @@ The list reaches every limit and regime of the generator:
   contacts' NPC stood within 0.27 um of the contact row's band), and
   FINGERS=15 W=0.59 L=1.00, which the width rule once refused.
 
-Each footer is named ``foot_nN_wW_lL``, with W and L in hundredths of a micron.
-signoff/sweep.toml, benches/sweep_footer.sp and the make rules of the sweep are
-generated from the list by gen/sweep.tcl, and the rebuilt check compares the
-committed configuration and deck with fresh ones.
+Each line of the list holds a name, the number of fingers, W and L in um. Each
+footer is named ``foot_nN_wW_lL``, with W and L in hundredths of a micron.
+
+Generated files
+---------------
+
+gen/sweep.tcl writes every file that names the footers from the list, and
+``make sweep`` writes them into build/sweep/. The build and the sign-off run
+use these files alone. The committed copies are read only by the rebuilt
+check, which compares them with the generated files, and ``make update``
+copies the generated files over them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - generated file
+     - committed copy
+     - used by
+   * - build/sweep/sweep.toml
+     - signoff/sweep.toml
+     - the sweep's sign-off run
+   * - build/sweep/sweep_footer.sp
+     - benches/sweep_footer.sp
+     - the sweep bench, through the configuration
+   * - build/sweep/sweep.v
+     - blocks/sweep/sweep.v
+     - the routed block's flow
+   * - build/sweep/rules.mk
+     - none
+     - make, for each footer's layout, LEF and schematic
 
 Building and judging
 --------------------
 
 ::
 
-    make sweep                          # every footer's views in build/sweep/, and the block
-    signoff run signoff/sweep.toml
+    make sweep
+    signoff run build/sweep/sweep.toml
 
-``make check`` runs both. The sweep's Liberty is written into build/sweep/lib/
-and holds the tap and every footer of the list, so that the block's flow reads
-one file.
+``make sweep`` builds every footer's layout, LEF and schematic into
+build/sweep/, extracts and characterises them, and routes the block.
+``make check`` runs both commands. The sweep's Liberty is written into
+build/sweep/lib/ and holds the tap, the fill and every footer of the list, so
+that the block's flow reads one file.
+
+Changing the list
+~~~~~~~~~~~~~~~~~
+
+After a change of signoff/sweep.list, the same two commands build and judge
+the footers that the list now holds. The run reports every check on the new
+footers, and its rebuilt check fails on the three committed copies, which
+still name the old ones. The change is then finished as follows:
+
+#. ``make update``, which copies the generated configuration, deck and
+   netlist over the committed ones;
+#. ``tclsh doc/sweep_table.tcl >doc/sweep_table.rst`` for the tables of the
+   sweep bench;
+#. ``signoff run build/sweep/sweep.toml`` again, which must now pass;
+#. the list, the three committed copies and the tables are committed
+   together.
+
+The floorplan table and the figures of the routed block below describe the
+list as committed, and are made again by the commands that they name.
+
+The committed copies must never be built or judged in place of the generated
+files. After a change of the list the committed netlist still names the old
+footers, so the flow stops on a footer that no build made
+(``[ERROR ORD-2013] ... LEF master ... not found``), and the committed
+configuration and deck would judge the old footers and leave the new ones
+unjudged.
+
+The unit tests sweep_changed_list_reaches_block and
+sweep_changed_list_of_two_rows_reaches_block copy the project without its
+build, put a list of three footers (one of them not in the committed list) in
+its place, and run make for the generated configuration, the deck and the
+routed block. They check that the netlist, the deck, the configuration and the
+block's DEF name exactly those footers, and that the committed copies are left
+as they were.
+
+A list whose footers fit in one row cannot be routed yet, and the first of
+these tests fails on it. The block flow's met5 straps (a pair of 1.6 um
+straps 1.6 um apart, at an offset of 3.0 um) need 7.8 um of core height, and
+one row gives 5.44 um, so pdngen stops with PDN-0185. The flow must make at
+least two rows before such a list can be signed off.
 
 Sweep bench
 -----------
 
-benches/sweep_footer.sp drives every footer at once. With the gate at VDD and
-VVSS at 50 mV it prints the on-resistance times the number of fingers, and with
-the gate at 0 V and VVSS at VDD the off-current per finger. It also prints the
-ratio of the two currents, and each footer has a spec row of its own
-(``NAME_switches``) that asks for at least 1000, so that a footer whose gate
-does not reach its fingers, or that does not turn off, fails. The sweep run
-gives ratios of 6.8e5 to 2.8e7.
+The sweep bench, build/sweep/sweep_footer.sp, drives every footer at once.
+With the gate at VDD and VVSS at 50 mV it prints the on-resistance times the
+number of fingers, and with the gate at 0 V and VVSS at VDD the off-current per
+finger. It also prints the ratio of the two currents, and each footer has a
+spec row of its own (``NAME_switches``) that asks for at least 1000, so that a
+footer whose gate does not reach its fingers, or that does not turn off,
+fails. ``signoff run build/sweep/sweep.toml`` gives ratios from 6.8e5
+(foot_n15_w059_l100 at ss_115C_1v60) to 2.8e7 (foot_n3_w100_l20 at
+tt_085C_1v80).
 
 The tables below are made by ``tclsh doc/sweep_table.tcl >doc/sweep_table.rst``,
 which runs ``signoff sim signoff/sweep.toml sweep`` at both corners on the
@@ -70,15 +141,12 @@ The routed block ``sweep`` places every footer of signoff/sweep.list in rows
 of the dfcore site with taps and fill, and routes it. It shows that each
 footer of the sweep abuts taps, fill and other footers in a row, that the
 router reaches its gate, and that VVSS stays one net across all of them. The
-routed check of ``signoff run signoff/sweep.toml`` judges it.
+routed check of the sweep's sign-off run judges it.
 
-The netlist blocks/sweep/sweep.v is generated from the list by
-``tclsh gen/sweep.tcl block signoff/sweep.list``, as the configuration and the
-bench deck are, so the list stays the one source. Each footer ``foot_NAME``
+The block's netlist, build/sweep/sweep.v, is written by
+``tclsh gen/sweep.tcl block signoff/sweep.list``. Each footer ``foot_NAME``
 is the instance ``footer_NAME``, and every gate G is on the net of the input
-port ``vg``. The netlist connects no supply pin. ``make sweep`` writes the
-netlist again into build/sweep/sweep.v, the rebuilt check compares the two,
-and ``make update`` copies it over the committed one.
+port ``vg``. The netlist connects no supply pin.
 
 ``make sweep`` builds the block after the footers. It runs chain32's flow,
 blocks/chain32/flow.tcl, with the settings of blocks/sweep/settings.tcl::
@@ -95,7 +163,7 @@ The flow is chain32's, step for step. A block's settings file names its
 design, cells, footers, netlist, Liberty, row count and analog nets, and
 chain32's settings are blocks/chain32/settings.tcl. The sweep's settings read
 the footers from the list (``LIST``, signoff/sweep.list unless set) and take
-the netlist from ``NETLIST`` (blocks/sweep/sweep.v unless set). They read no
+the netlist from ``NETLIST`` (build/sweep/sweep.v unless set). They read no
 Liberty, so OpenROAD links the footers from their LEF alone and warns once for
 each footer (ORD-2011). Nothing in the flow needs timing: every cell is placed
 by the flow itself, so placement is skipped, and the router needs no Liberty.
@@ -248,8 +316,8 @@ alone, so the library's rebuilt check never meets a footer it does not hold.
 The name must start with ``foot_`` and hold only lower-case letters, digits
 and underscores, and the names of the library's footers (``foot_x2`` and the
 like) are refused, so that their views are never overwritten. A footer built
-this way is not signed off. To sign it off, add it to signoff/sweep.list and
-run ``make sweep`` and ``signoff run signoff/sweep.toml``.
+this way is not signed off. To sign it off, add it to signoff/sweep.list as
+Changing the list describes.
 
 The unit test generated_footer_views_and_liberty_against_devices runs
 ``make foot FINGERS=6 W=0.90 L=0.30`` and compares its Liberty at
