@@ -100,11 +100,10 @@ routed block. They check that the netlist, the deck, the configuration and the
 block's DEF name exactly those footers, and that the committed copies are left
 as they were.
 
-A list whose footers fit in one row cannot be routed yet, and the first of
-these tests fails on it. The block flow's met5 straps (a pair of 1.6 um
-straps 1.6 um apart, at an offset of 3.0 um) need 7.8 um of core height, and
-one row gives 5.44 um, so pdngen stops with PDN-0185. The flow must make at
-least two rows before such a list can be signed off.
+The block flow makes two rows at least, because its met5 straps (a pair of
+1.6 um straps 1.6 um apart, at an offset of 3.0 um) need 7.8 um of core height
+and one row gives 5.44 um. Before it did, a list whose footers fit in one row
+stopped in pdngen with PDN-0185, which the first of these tests found.
 
 Sweep bench
 -----------
@@ -120,7 +119,7 @@ fails. ``signoff run build/sweep/sweep.toml`` gives ratios from 6.8e5
 tt_085C_1v80).
 
 The tables below are made by ``tclsh doc/sweep_table.tcl >doc/sweep_table.rst``,
-which runs ``signoff sim signoff/sweep.toml sweep`` at both corners on the
+which runs ``signoff sim build/sweep/sweep.toml sweep`` at both corners on the
 extracted footers. Ron N W / L is the on-resistance scaled to a square of
 channel, and Ioff / N W is the off-current per micron of finger width.
 

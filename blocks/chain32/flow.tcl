@@ -126,9 +126,10 @@ for {set row 0} {$row < ($row_count eq "auto" ? [llength $footer_items] : $row_c
 if {[catch {pack_footers $footer_items $gaps} footer_places]} {
     error "$design: $footer_places"
 }
+# two rows at least, because the met5 straps need 7.8 um of core height and one row has 5.44
 if {$row_count eq "auto"} {
-    set row_count [expr {[tcl::mathfunc::max {*}[lmap place $footer_places {lindex $place 1}]] \
-        / [llength $row_gaps] + 1}]
+    set row_count [expr {max(2, [tcl::mathfunc::max {*}[lmap place $footer_places {lindex $place 1}]] \
+        / [llength $row_gaps] + 1)}]
 }
 
 # floorplan

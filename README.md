@@ -93,8 +93,8 @@ of these with a fresh build.
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which `make check` runs as
-`signoff run signoff/deepfooter.toml` and `signoff run signoff/sweep.toml`. Its last line is the
-verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+`signoff run signoff/deepfooter.toml` and `signoff run build/sweep/sweep.toml`. Its last line is
+the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in signoff/pending, and `signoff` then exits 0, as it does on a pass.
 
 The library's run ends in `SIGNOFF OPEN`. Five rows of the specification at ss_115C_1v60
@@ -105,6 +105,7 @@ The cells, rows and faults of the second release that are not built yet stand th
 sweep's run ends in `SIGNOFF PASS`.
 
 `make check` is the test command, and `.ci/run` calls it. It runs the unit tests, then
-`signoff run signoff/deepfooter.toml` on the library and `signoff run signoff/sweep.toml` on
-the footers of the sweep list. It exits 0 on `SIGNOFF OPEN`, so a green `make check` is not a
+`signoff run signoff/deepfooter.toml` on the library and `signoff run build/sweep/sweep.toml` on
+the footers of the sweep list, with the configuration that `make sweep` generates from the list
+(signoff/sweep.toml is its committed copy, which the rebuilt check compares). It exits 0 on `SIGNOFF OPEN`, so a green `make check` is not a
 sign-off of the library.
