@@ -24,11 +24,16 @@ proc build::recipe {name env} {
     if {[dict exists $fixed $name]} {
         return [dict get $fixed $name]
     }
-    # the library's footers take no parameters, so that a FINGERS, W or L left in the
-    # environment never changes them
-    if {[regexp {^foot_x([0-9]+)$} $name -> fingers]} {
+    # a footer of the library's form takes no parameters, so that a FINGERS, W or L left in
+    # the environment never changes it
+    set fingers [footer::library_fingers $name]
+    if {$fingers ne ""} {
         return [list foot [dict create fingers $fingers w 1.50 l 0.15]]
-    } elseif {[regexp {^foot_} $name]} {
+    } elseif {[string match foot_* $name]} {
+        set problem [footer::name_problem $name]
+        if {$problem ne ""} {
+            error $problem
+        }
         set params [dict create]
     } else {
         error "no recipe for cell '$name'"
@@ -44,7 +49,7 @@ proc build::recipe {name env} {
 proc build::command_line {name env} {
     variable fixed
     set words [list CELL=$name]
-    if {[dict exists $fixed $name] || [regexp {^foot_x[0-9]+$} $name]} {
+    if {[dict exists $fixed $name] || [footer::library_fingers $name] ne ""} {
         return "[join $words] gen/build.tcl in magic"
     }
     foreach var {FINGERS W L} {

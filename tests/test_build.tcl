@@ -12,7 +12,7 @@ set build_cases {
     garbled_footer {CELL foot_n4 FINGERS four W 1.50 L 0.15}
         1 "*footer fingers 'four' is not a whole number*" {}
     octal_fingers {CELL foot_x010}
-        1 "*footer fingers '010' is not a whole number*" {}
+        1 "*footer fingers '010' starts with 0; write 10*" {}
     missing_footer_parameter {CELL foot_n4 FINGERS 4 W 1.50}
         1 "*footer parameter l is missing*" {}
     folded_footer_too_wide {CELL foot_n4_w175 FINGERS 4 W 1.75 L 0.15}
@@ -21,6 +21,10 @@ set build_cases {
         1 "*footer L 0.155 um is not a multiple of 0.01 um*" {}
     footer_wider_than_taps {CELL foot_n55 FINGERS 55 W 1.50 L 0.15}
         1 "*60 sites wide, more than the 59 sites between taps*" {}
+    footer_name_garbled {CELL foot_Big FINGERS 4 W 1.50 L 0.15}
+        1 "*build.tcl: foot_Big: 'foot_Big' is no footer name*" {}
+    library_form_takes_its_fingers {CELL foot_x1000 FINGERS 6 W 1.50 L 0.15}
+        1 "*footer of 1000 fingers is * sites wide*at most 54 fingers fit at L 0.15 um*" {}
     unknown_cell {CELL nand9}
         1 "*no recipe for cell 'nand9'*" {}
     footer_at_another_drive {CELL foot_n3_w100_l25 FINGERS 3 W 1.00 L 0.25}

@@ -62,6 +62,15 @@ test foot_width_limit {
     refuses "*is 60 sites wide, more than the 59 sites between taps*" [list foot $wider 1.50 0.15]
 }
 
+# the message names the most fingers that fit, as in the template's table of widths
+test foot_width_message_names_the_most_fingers {
+    refuses "*55 fingers is 60 sites wide*; at most 54 fingers fit at L 0.15 um" {foot 55 1.50 0.15}
+    refuses "*21 fingers is 61 sites wide*; at most 20 fingers fit at L 1.00 um" {foot 21 0.44 1.00}
+    foot 54 1.50 0.15
+    foot 20 0.44 1.00
+    equal {54 47 33 20} [lmap l {0.15 0.26 0.50 1.00} {cells::foot_most_fingers $l}]
+}
+
 test foot_sites_of_the_set {
     equal 4 [cells::foot_sites 2 0.15]
     equal 7 [cells::foot_sites 4 0.15]
@@ -129,7 +138,7 @@ test foot_garbled_parameters_refused {
     refuses "*fingers '4x' is not a whole number*" {foot 4x 1.50 0.15}
     refuses "*W 'abc' is not a number*" {foot 4 abc 0.15}
     refuses "*L '' is not a number*" {foot 4 1.50 {}}
-    refuses "*fingers '010' is not a whole number*" {foot 010 1.50 0.15}
+    refuses "*fingers '010' starts with 0; write 10*" {foot 010 1.50 0.15}
     refuses "*W 'nan' is not a number*" {foot 4 nan 0.15}
 }
 

@@ -32,7 +32,7 @@ test schematic_refuses_short_gate {
 test schematic_missing_or_garbled {
     refuses "*parameter w is missing*" {schematic::footer f [dict create fingers 2 l 0.15]}
     refuses "*fingers 'two'*" {schematic::footer f [dict create fingers two w 1.0 l 0.15]}
-    refuses "*fingers '0'*" {schematic::footer f [dict create fingers 0 w 1.0 l 0.15]}
+    refuses "*fingers 0 is below 1*" {schematic::footer f [dict create fingers 0 w 1.0 l 0.15]}
 }
 
 test schematic_long_gate_limit {

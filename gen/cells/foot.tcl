@@ -30,17 +30,16 @@ proc cells::foot_check {params} {
     set fingers [dict get $params fingers]
     set w [dict get $params w]
     set l [dict get $params l]
-    # plain decimals only, because tcl also reads 010 as octal and nan as a number
-    if {![regexp {^(0|[1-9][0-9]*)$} $fingers]} {
-        error "footer fingers '$fingers' is not a whole number"
+    set problem [footer::fingers_problem $fingers]
+    if {$problem ne ""} {
+        error "footer $problem"
     }
+
+    # plain decimals only, because tcl also reads nan as a number
     foreach {key value} [list w $w l $l] {
         if {![regexp {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)$} $value]} {
             error "footer [string toupper $key] '$value' is not a number"
         }
-    }
-    if {$fingers < 1} {
-        error "footer fingers $fingers is below 1"
     }
 
     # limits
@@ -67,9 +66,20 @@ proc cells::foot_check {params} {
     set gap [template::sites_between_taps]
     set sites [foot_sites $fingers $l]
     if {$sites > $gap} {
-        error "footer of $fingers fingers is $sites sites wide, more than the $gap sites between taps"
+        error "footer of $fingers fingers is $sites sites wide, more than the $gap sites between taps;\
+            at most [foot_most_fingers $l] fingers fit at L $l um"
     }
     return [list $fingers $w $l]
+}
+
+# the most fingers at length l that fit between taps
+proc cells::foot_most_fingers {l} {
+    set gap [template::sites_between_taps]
+    set fingers 0
+    while {[foot_sites [expr {$fingers + 1}] $l] <= $gap} {
+        incr fingers
+    }
+    return $fingers
 }
 
 # gencell stretches the fingers of a folded device to 0.185 um and rounds their half pitch up
