@@ -12,16 +12,17 @@ proc char::publish {path text} {
     file rename -force $path.part $path
 }
 
-proc char::simulate {name corner_name} {
+# netlists are read from extracted, and runs and measurements written under data
+proc char::simulate {name corner_name {extracted build/extracted} {data_folder build/char}} {
     set cell [cell $name]
     corner $corner_name
     set data [dict create]
     if {[dict get $cell kind] ne "physical"} {
-        set netlist [file normalize build/extracted/$name.spice]
+        set netlist [file normalize $extracted/$name.spice]
         if {![file exists $netlist]} {
             error "no extracted netlist $netlist (run signoff extract)"
         }
-        set folder build/char/$corner_name/$name
+        set folder $data_folder/$corner_name/$name
         file delete -force $folder
         file mkdir $folder
         set deck [file join $folder run.sp]
@@ -42,16 +43,18 @@ proc char::simulate {name corner_name} {
         }
         set data [parse $output [expected_keys $name $corner_name]]
     }
-    publish build/char/$corner_name/$name.data $data
+    publish $data_folder/$corner_name/$name.data $data
 }
 
 # path is the Liberty file, whose root name names the library; a cell's LEF is taken from the
-# first folder that holds it
-proc char::write_library {corner_name cells {path ""} {lef_folders {build/lef}}} {
+# first folder that holds it; command is the one named in the first line, by default this
+# script's own
+proc char::write_library {corner_name cells {path ""} {lef_folders {build/lef}} {data_folder build/char}
+        {command ""}} {
     set data_of [dict create]
     set lef_of [dict create]
     foreach name $cells {
-        set data build/char/$corner_name/$name.data
+        set data $data_folder/$corner_name/$name.data
         if {![file exists $data]} {
             error "no measurements $data"
         }
@@ -78,43 +81,63 @@ proc char::write_library {corner_name cells {path ""} {lef_folders {build/lef}}}
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "'$name' is no library name"
     }
-    set folder_words [expr {[llength $lef_folders] > 1 ? "-lef [lindex $lef_folders 0] " : ""}]
-    publish $path [library $corner_name $cells $data_of $lef_of $name \
-        "tclsh char/run.tcl lib -o $path $folder_words$corner_name [join $cells]"]
+    if {$command eq ""} {
+        set command "tclsh char/run.tcl lib -o $path"
+        if {[llength $lef_folders] > 1} {
+            append command " -lef [lindex $lef_folders 0]"
+        }
+        if {$data_folder ne "build/char"} {
+            append command " -data $data_folder"
+        }
+        append command " $corner_name [join $cells]"
+    }
+    publish $path [library $corner_name $cells $data_of $lef_of $name $command]
 }
 
-set usage "usage: tclsh char/run.tcl sim CELL CORNER | lib \[-o LIBERTY\] \[-lef FOLDER\] CORNER CELL ..."
+# options ahead of the other words, as a dict of option and value
+proc char::options {words allowed usage} {
+    set options [dict create]
+    while {[string match -* [lindex $words 0]]} {
+        set option [lindex $words 0]
+        set value [lindex $words 1]
+        if {$option ni $allowed || [llength $words] < 2 || ![regexp {^[^\n]+$} $value]
+                || [dict exists $options $option]} {
+            error $usage
+        }
+        dict set options $option $value
+        set words [lrange $words 2 end]
+    }
+    return [list $options $words]
+}
+
+set usage "usage: tclsh char/run.tcl sim \[-netlist FOLDER\] \[-data FOLDER\] CELL CORNER\
+    | lib \[-o LIBERTY\] \[-lef FOLDER\] \[-data FOLDER\] \[-by COMMAND\] CORNER CELL ..."
 if {[catch {
     switch -- [lindex $argv 0] {
         sim {
-            if {[llength $argv] != 3} {
+            lassign [char::options [lrange $argv 1 end] {-netlist -data} $usage] options words
+            if {[llength $words] != 2} {
                 error $usage
             }
-            char::simulate [lindex $argv 1] [lindex $argv 2]
+            set options [dict merge {-netlist build/extracted -data build/char} $options]
+            char::simulate {*}$words [dict get $options -netlist] [dict get $options -data]
         }
         lib {
-            set words [lrange $argv 1 end]
-            set path ""
-            set folders {build/lef}
-            while {[lindex $words 0] in {-o -lef}} {
-                set value [lindex $words 1]
-                if {$value eq ""} {
-                    error $usage
-                }
-                if {[lindex $words 0] eq "-o"} {
-                    set path $value
-                } else {
-                    set folders [list $value build/lef]
-                }
-                set words [lrange $words 2 end]
-            }
+            lassign [char::options [lrange $argv 1 end] {-o -lef -data -by} $usage] options words
             if {[llength $words] < 2} {
                 error $usage
             }
-            if {$path eq "" && [llength $folders] > 1} {
-                error "-lef needs -o, because the library's own file is built from build/lef alone"
+            if {![dict exists $options -o] && [llength $options] > 0} {
+                error "without -o the library's own file is written from build/lef and build/char,\
+                    so [join [dict keys $options] {, }] cannot be given"
             }
-            char::write_library [lindex $words 0] [lrange $words 1 end] $path $folders
+            set folders {build/lef}
+            if {[dict exists $options -lef]} {
+                set folders [list [dict get $options -lef] build/lef]
+            }
+            set options [dict merge {-o "" -data build/char -by ""} $options]
+            char::write_library [lindex $words 0] [lrange $words 1 end] [dict get $options -o] $folders \
+                [dict get $options -data] [dict get $options -by]
         }
         default {
             error $usage
