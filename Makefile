@@ -2,6 +2,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 TCLSH := tclsh
 PYTHON ?= python3
 
+# every goal but these runs a tool on the kit
+KITLESS_GOALS := clean datasheets
+ifneq ($(filter-out $(KITLESS_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds the sky130A kit)
+else ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no folder sky130A)
+endif
+endif
+
 CELLS := tap fill inv_x1 modesel4 buf_x4 aobuf_x4 tie iso_x1 foot_x2 foot_x4 foot_x8 foot_x16
 FOOTERS := $(filter foot_x%,$(CELLS))
 GEN := $(filter-out gen/sweep.tcl,$(wildcard gen/*.tcl gen/cells/*.tcl))
@@ -80,33 +90,30 @@ build/chain32/chain32.gds: build/chain32/chain32.def blocks/chain32/merge.py $(G
 picture: build/chain32/chain32.gds
 	$(PYTHON) blocks/chain32/picture.py build/chain32/chain32.gds doc/chain32.png
 
-# a footer at any drive, with every view in a folder of build/foot/NAME/:
+# a footer at any drive, built whole in build/foot/NAME.work and then moved to build/foot/NAME
+# in place of any earlier build of the name:
 #   make foot FINGERS=24 W=1.20 L=0.25 NAME=foot_n24_w120_l25
 FOOT := build/foot/$(NAME)
+FOOT_WORK := $(FOOT).work
+FOOT_BY := make foot NAME=$(NAME) FINGERS=$(FINGERS) W=$(W) L=$(L)
 foot:
-	@test -n "$(NAME)" -a -n "$(FINGERS)" -a -n "$(W)" -a -n "$(L)" \
-		|| { echo "make foot needs NAME, FINGERS, W and L"; exit 2; }
-	@case "$(NAME)" in \
-		*[!a-z0-9_]*) echo "make foot: NAME '$(NAME)' may hold only lower-case letters, digits and _"; exit 2;; \
-		foot_x[0-9]|foot_x[0-9][0-9]|foot_x[0-9][0-9][0-9]) \
-			echo "make foot: $(NAME) is a footer of the library, which make builds as it is"; exit 2;; \
-		foot_?*) ;; \
-		*) echo "make foot: NAME '$(NAME)' does not start with foot_, as every footer's name must"; exit 2;; \
-	esac
-	@mkdir -p build/log $(FOOT)/cdl
-	@rm -f $(FOOT)/gds/$(NAME).gds $(FOOT)/lef/$(NAME).lef
-	BUILD=$(FOOT) CELL=$(NAME) FINGERS=$(FINGERS) W=$(W) L=$(L) $(MAGIC) gen/build.tcl </dev/null \
-		>build/log/$(NAME).log 2>&1 || { grep -h 'build.tcl' build/log/$(NAME).log; exit 1; }
-	@test -f $(FOOT)/gds/$(NAME).gds -a -f $(FOOT)/lef/$(NAME).lef \
-		|| { grep -h 'Error' build/log/$(NAME).log; echo "magic wrote no layout of $(NAME)"; exit 1; }
-	$(TCLSH) cells/schematic.tcl $(NAME) $(FINGERS) $(W) $(L) >$(FOOT)/cdl/$(NAME).cdl
-	$(MAKE) FINGERS= W= L= NAME= build/lef/dfcore.lef build/gds/tap.gds build/lef/tap.lef
-	$(TCLSH) gen/sweep.tcl footer $(NAME) >$(FOOT)/footer.toml
-	signoff extract $(FOOT)/footer.toml $(NAME) >build/log/$(NAME).extract.log 2>&1 \
-		|| { cat build/log/$(NAME).extract.log; exit 1; }
-	$(foreach corner,$(CORNERS),$(TCLSH) char/run.tcl sim $(NAME) $(corner) && \
-		$(TCLSH) char/run.tcl lib -o $(FOOT)/lib/$(NAME)_$(corner).lib -lef $(FOOT)/lef $(corner) $(NAME) &&) true
-	$(TCLSH) char/verilog.tcl $(FOOT)/lib/$(NAME)_tt_085C_1v80.lib $(FOOT)/verilog
+	@$(TCLSH) gen/sweep.tcl start signoff/sweep.list build/foot "$(NAME)" "$(FINGERS)" "$(W)" "$(L)"
+	@$(MAKE) -s FINGERS= W= L= NAME= build/lef/dfcore.lef build/gds/tap.gds build/lef/tap.lef
+	BUILD=$(FOOT_WORK) CELL=$(NAME) FINGERS=$(FINGERS) W=$(W) L=$(L) $(MAGIC) gen/build.tcl </dev/null \
+		>$(FOOT_WORK)/log/magic.log 2>&1 || { grep -h 'build.tcl' $(FOOT_WORK)/log/magic.log; exit 1; }
+	@test -f $(FOOT_WORK)/gds/$(NAME).gds -a -f $(FOOT_WORK)/lef/$(NAME).lef \
+		|| { grep -h 'Error' $(FOOT_WORK)/log/magic.log; echo "magic wrote no layout of $(NAME)"; exit 1; }
+	@rmdir $(FOOT_WORK)/work
+	@mkdir -p $(FOOT_WORK)/cdl
+	$(TCLSH) cells/schematic.tcl -by "$(FOOT_BY)" $(NAME) $(FINGERS) $(W) $(L) >$(FOOT_WORK)/cdl/$(NAME).cdl
+	$(TCLSH) gen/sweep.tcl footer $(NAME) $(FOOT_WORK) >$(FOOT_WORK)/footer.toml
+	signoff extract --to $(FOOT_WORK)/extracted --out $(FOOT_WORK)/log/signoff $(FOOT_WORK)/footer.toml $(NAME) \
+		>$(FOOT_WORK)/log/extract.log 2>&1 || { cat $(FOOT_WORK)/log/extract.log; exit 1; }
+	$(foreach corner,$(CORNERS),$(TCLSH) char/run.tcl sim -netlist $(FOOT_WORK)/extracted -data $(FOOT_WORK)/char \
+		$(NAME) $(corner) && $(TCLSH) char/run.tcl lib -o $(FOOT_WORK)/lib/$(NAME)_$(corner).lib -lef $(FOOT_WORK)/lef \
+		-data $(FOOT_WORK)/char -by "$(FOOT_BY)" $(corner) $(NAME) &&) true
+	$(TCLSH) char/verilog.tcl -by "$(FOOT_BY)" $(FOOT_WORK)/lib/$(NAME)_tt_085C_1v80.lib $(FOOT_WORK)/verilog
+	@$(TCLSH) gen/sweep.tcl publish build/foot $(NAME)
 	@echo "make foot: $(NAME)'s views are in $(FOOT)"
 
 # the footer sweep of signoff/sweep.list, built here and judged by signoff/sweep.toml
