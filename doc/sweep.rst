@@ -217,8 +217,7 @@ violation in the merged GDS, and LVS matches its 22 devices.
 Views of a footer of one's own
 ------------------------------
 
-``make foot`` builds a single footer and writes every view into
-build/foot/NAME/:
+``make foot`` builds a single footer in a folder of its own, build/foot/NAME/:
 
 ::
 
@@ -228,8 +227,8 @@ build/foot/NAME/:
    :header-rows: 1
 
    * - file
-     - view
-   * - gds/NAME.gds
+     - content
+   * - gds/NAME.gds, mag/NAME.mag
      - layout
    * - lef/NAME.lef
      - abstract
@@ -240,22 +239,51 @@ build/foot/NAME/:
        the file
    * - verilog/NAME.v
      - Verilog model
+   * - extracted/NAME.spice
+     - netlist written by ``signoff extract``, which the characteriser simulates
+   * - char/CORNER/
+     - characterisation decks, ngspice output and measurements
    * - footer.toml
      - the configuration from which the footer is extracted
+   * - log/
+     - logs of Magic and of the extraction
 
-The library's own build folders (build/gds, build/lef and build/cdl) are left
-alone, so the library's rebuilt check never meets a footer it does not hold.
+The first line of the LEF, CDL, Liberty and Verilog views names FINGERS, W
+and L. The run works in build/foot/NAME.work/, and that folder is renamed to
+build/foot/NAME/ only after the last view is written. An earlier build of the
+same name is removed when the run starts, before the parameters are checked,
+so a refused or stopped run leaves no view of NAME at all. A stopped run leaves
+the work folder with its logs, and footer.toml names the work folder because
+the extraction ran there.
+
+Outside these two folders, ``make foot`` writes only build/gds/tap.gds,
+build/lef/tap.lef and build/lef/dfcore.lef, by the library's own rules and
+only when they are out of date. No other file of the library's build or of
+the sweep's (build/extracted, build/char, build/log and build/sweep among
+them) is written, so neither the library's rebuilt check nor the sweep's
+Liberty meets a footer that they do not hold.
+
 The name must start with ``foot_`` and hold only lower-case letters, digits
-and underscores, and the names of the library's footers (``foot_x2`` and the
-like) are refused, so that their views are never overwritten. A footer built
-this way is not signed off. To sign it off, add it to signoff/sweep.list and
-run ``make sweep`` and ``signoff run signoff/sweep.toml``.
+and underscores after it. A single rule in gen/foot_limits.tcl decides this
+for ``make foot``, the sweep list and the layout generator. Names of the form
+``foot_xN`` belong to the library's footers, N fingers of W 1.50 um at L
+0.15 um, and the names of signoff/sweep.list belong to the sweep, so
+``make foot`` refuses both before it touches any file. FINGERS is written in
+decimal without a leading 0 (``010`` is refused with the advice to write 10).
+A footer too wide for the gap between taps is refused with the most fingers
+that fit at its L. A footer built this way is not signed off. To sign it off,
+add it to signoff/sweep.list and run ``make sweep`` and
+``signoff run signoff/sweep.toml``.
 
-The unit test generated_footer_views_and_liberty_against_devices runs
-``make foot FINGERS=6 W=0.90 L=0.30`` and compares its Liberty at
-tt_085C_1v80 with the bare devices of benches/hand/foot_n6_w090_l30_devices.sp
-(six nfet_01v8 of W 0.90 and L 0.30 um). The wiring can only add to the
-devices' figures, so the test takes Ron from the dc_current entry at G high
-and VVSS at 50 mV between 1.0 and 1.6 times the devices', the capacitance of
-G between 1.0 and 1.5 times, and the leakage with G low between 0.8 and 1.25
-times VDD times the devices' off-current.
+The unit test make_foot_builds_in_its_own_folder runs
+``make foot FINGERS=6 W=0.90 L=0.30 NAME=foot_n6_w090_l30`` and compares its
+Liberty at tt_085C_1v80 with the bare devices of
+benches/hand/foot_n6_w090_l30_devices.sp (six nfet_01v8 of W 0.90 and L 0.30
+um). The wiring can only add to the devices' figures, so the test takes Ron
+from the dc_current entry at G high and VVSS at 50 mV between 1.0 and 1.6
+times the devices', the capacitance of G between 1.0 and 1.5 times, and the
+leakage with G low between 0.8 and 1.25 times VDD times the devices'
+off-current. The same test checks that the sweep's files of
+foot_n4_w100_l25 keep their times and sizes. Two further tests rebuild over
+that footer, one with W just past its limit and one whose ngspice stops at
+once, and find no file left in build/foot/foot_n6_w090_l30/.

@@ -332,7 +332,11 @@ N fingers between VVSS and VSS. The limits of its parameters are variables of
 the namespace ``footer`` in ``gen/foot_limits.tcl``, which both the layout
 generator and the schematic writer read. Each stops with a message and writes
 no file when a parameter is out of range. The schematic writer does not check
-the gap between taps, because that needs the layout's arithmetic.
+the gap between taps, because that needs the layout's arithmetic. The same
+file holds the rules for the count of fingers (decimal digits without a
+leading 0) and for footer names. A name of the form ``foot_xN`` belongs to the
+library's family, whose N is taken from the name and whose W and L are those
+of the table below, so no footer at any drive may take it.
 
 .. list-table::
    :header-rows: 1

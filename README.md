@@ -36,25 +36,34 @@ cells) and the design review. Items that are not built or not met yet are listed
     make datasheets      # a datasheet of every cell into build/datasheets/
 
 The build needs Magic, Netgen, KLayout, ngspice and OpenROAD on PATH, the KLayout Python module
-for `python3` (or for `$(PYTHON)`), and the sky130A kit under `$PDK_ROOT`.
+for `python3` (or for `$(PYTHON)`), and the sky130A kit under `$PDK_ROOT`. Every goal but
+`make clean` and `make datasheets` stops at once when PDK_ROOT is not set or holds no folder
+sky130A.
 Plain `make` also needs the sign-off command `signoff` on PATH, because the characteriser simulates
 the netlists that `signoff extract` writes into build/extracted/.
 
-`make foot` builds one footer at any drive and writes its layout (GDS), LEF, CDL schematic,
-Liberty at tt_085C_1v80 and ss_115C_1v60 and Verilog model into the folders gds, lef, cdl, lib
-and verilog of build/foot/NAME/. A footer has FINGERS of nfet_01v8 of width W and length L, in
-um on a 0.01 grid:
+`make foot` builds one footer at any drive into build/foot/NAME/: its layout (GDS), LEF, CDL
+schematic, Liberty at tt_085C_1v80 and ss_115C_1v60 and Verilog model in the folders gds, lef,
+cdl, lib and verilog, with the extracted netlist, the characterisation runs and the logs beside
+them. A footer has FINGERS of nfet_01v8 of width W and length L, in um on a 0.01 grid:
 
 | parameter | range |
 |---|---|
-| FINGERS | 1 or more, as many as fit between taps (54 at L 0.15, 20 at L 1.00) |
+| FINGERS | 1 or more, written without a leading 0, as many as fit between taps (54 at L 0.15, 20 at L 1.00) |
 | W | 0.42 to 1.75; at most 1.50 for two or more fingers with L below 0.26 |
 | L | 0.15 to 1.00 |
 
-NAME must start with foot_, and the library's own names (foot_x2 and the like) are refused. The
-generator stops with the reason when a parameter is out of range. A footer built this way is not
-signed off until it is added to signoff/sweep.list, as the reference manual's page Footer sweep
-says.
+NAME is foot_ followed by lower-case letters, digits and _. Names of the form foot_xN are kept for
+the library's footers, and the names of signoff/sweep.list belong to the sweep, so make foot
+refuses both and leaves their files alone. A refused parameter is reported with the limit it
+breaks (for a footer too wide, the most fingers that fit at its L).
+
+The footer is built in build/foot/NAME.work/, which takes the place of build/foot/NAME/ only when
+every view is written. Any earlier build of NAME is removed when the run starts, so a refused or
+stopped run leaves no views of NAME, and a stopped run leaves its logs in the work folder. The
+first line of the LEF, CDL, Liberty and Verilog views names FINGERS, W and L. A footer built this
+way is not signed off until it is added to signoff/sweep.list, as the reference manual's page
+Footer sweep says.
 
 `make update` copies the LEF views into lef/, the footers' CDL schematics into cells/, the Liberty
 files into lib/ and the Verilog models into verilog/, the sweep's generated configuration and
