@@ -116,5 +116,5 @@ sweep's run ends in `SIGNOFF PASS`.
 `make check` is the test command, and `.ci/run` calls it. It runs the unit tests, then
 `signoff run signoff/deepfooter.toml` on the library and `signoff run build/sweep/sweep.toml` on
 the footers of the sweep list, with the configuration that `make sweep` generates from the list
-(signoff/sweep.toml is its committed copy, which the rebuilt check compares). It exits 0 on `SIGNOFF OPEN`, so a green `make check` is not a
-sign-off of the library.
+(signoff/sweep.toml is its committed copy, which the rebuilt check compares). It exits 0 on
+`SIGNOFF OPEN`, so a green `make check` is not a sign-off of the library.
