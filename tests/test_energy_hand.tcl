@@ -1,4 +1,5 @@
 source tests/lib/spice.tcl
+source tests/lib/extract.tcl
 
 # inv_x1's rise_power and fall_power at tt_085C_1v80, each edge against a second simulation
 
@@ -150,12 +151,18 @@ proc energy::compare {liberty deck tolerance} {
 }
 
 test energy_inv_x1_by_second_simulation {
-    if {[catch {exec signoff extract signoff/deepfooter.toml inv_x1 2>@1} message]} {
-        error "signoff extract failed: $message"
-    }
+    set netlists [extract_cells build/tests/energy_hand_cells inv_x1]
     set liberty [energy::liberty_entry build/lib/deepfooter_tt_085C_1v80.lib inv_x1 A 0.12 0.005]
-    set figures [spice::figures [spice::run build/tests/energy_hand [spice::wrap benches/hand/inv_energy.sp {}]] \
-        {rise_pj fall_pj load_pj}]
+
+    # the bench includes the build's netlist, which is swapped for the one just extracted
+    set built [file normalize build/extracted/inv_x1.spice]
+    set deck [spice::wrap benches/hand/inv_energy.sp {}]
+    set at [string first $built $deck]
+    if {$at < 0 || $at != [string last $built $deck]} {
+        error "benches/hand/inv_energy.sp does not include $built once"
+    }
+    set deck [string map [list $built [file normalize $netlists/inv_x1.spice]] $deck]
+    set figures [spice::figures [spice::run build/tests/energy_hand $deck] {rise_pj fall_pj load_pj}]
     set deck [dict create rise [dict get $figures rise_pj] fall [dict get $figures fall_pj]]
 
     # the load's energy from its own charge against the characteriser's CV2

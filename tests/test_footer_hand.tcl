@@ -1,4 +1,5 @@
 source tests/lib/spice.tcl
+source tests/lib/extract.tcl
 
 # footer figures that no sign-off check simulates again, at tt_085C_1v80, each against a second
 # simulation: the footer bench against bare devices, and the Liberty switch figures against the bench
@@ -23,11 +24,9 @@ proc within {name value low high} {
 
 test footer_figures_by_second_simulation {
     set footers {foot_x2 foot_x4 foot_x8 foot_x16}
-    if {[catch {exec signoff extract signoff/deepfooter.toml {*}$footers 2>@1} message]} {
-        error "signoff extract failed: $message"
-    }
+    set netlists [extract_cells build/tests/footer_hand_cells $footers]
     set header [concat [spice::models tt] [list ".temp 85" ".param vdd=1.8"] \
-        [lmap name $footers {string cat ".include " [file normalize build/extracted/$name.spice]}]]
+        [lmap name $footers {string cat ".include " [file normalize $netlists/$name.spice]}]]
     set bench [spice::figures [spice::run build/tests/footer_hand [spice::wrap benches/footer.sp $header]] \
         {foot_x4_ron_ohm foot_x4_ioff_pa}]
     set devices [spice::figures [spice::run_file build/tests/footer_hand_devices benches/hand/footer_devices.sp] \

@@ -1,4 +1,5 @@
 source tests/lib/spice.tcl
+source tests/lib/extract.tcl
 
 set iso_figures {static_na peak_a_v}
 
@@ -82,11 +83,9 @@ test iso_figures_missing_or_garbled {
 # the bench on the extracted iso_x1 at tt_085C_1v80 against its two off paths simulated bare:
 # with A at VDD, E's nfet under A's on one, and the output pfet
 test iso_static_by_hand {
-    if {[catch {exec signoff extract signoff/deepfooter.toml iso_x1 2>@1} message]} {
-        error "signoff extract failed: $message"
-    }
+    set netlists [extract_cells build/tests/iso_hand_cells iso_x1]
     set header [concat [spice::models tt] [list ".temp 85" ".param vdd=1.8" \
-        ".include [file normalize build/extracted/iso_x1.spice]"]]
+        ".include [file normalize $netlists/iso_x1.spice]"]]
     set bench [spice::figures [spice::run build/tests/iso_hand [spice::wrap benches/iso.sp $header]] \
         $::iso_figures]
     set devices [spice::figures [spice::run_file build/tests/iso_hand_devices benches/hand/iso_devices.sp] \

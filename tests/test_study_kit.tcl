@@ -1,4 +1,5 @@
 source study/kit/compare.tcl
+source tests/lib/extract.tcl
 
 # the comparison with the kit's cells, on stand-in cells of closed-form figures and on the
 # extracted cells for the hand check
@@ -460,13 +461,13 @@ test study_kit_hand_check_garbled {
 #   (C_load + C_in) VDD^2 = (5 fF + C_in) x 3.24 V^2, which is 24.2 fJ for the C_in of about
 #   2.47 fF, and the cycle must lie within 25 % of it
 test study_kit_hand_check_on_extracted_cells {
-    if {[catch {exec signoff extract signoff/deepfooter.toml sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 2>@1} message]} {
-        error "signoff extract failed: $message"
-    }
+    set kit_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4}
+    set extracted [extract_cells build/tests/kit_hand_cells $kit_cells]
     set netlists [dict create]
     foreach tag [kit::tags] {
         set cell [lindex [kit::cell_of $tag] 0]
-        dict set netlists $cell build/extracted/$cell.spice
+        set folder [expr {$cell in $kit_cells ? $extracted : "build/extracted"}]
+        dict set netlists $cell $folder/$cell.spice
     }
     set models [file normalize $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice]
     set results [kit::run build/tests/kit_hand study/kit/kit.sp tt_085C_1v80 $models $netlists]

@@ -1,4 +1,5 @@
 source tests/lib/spice.tcl
+source tests/lib/extract.tcl
 
 # footer gate edges of the vgedge bench against the row's gate charge over the mean current of
 # the driving path, at tt_085C_1v80
@@ -44,11 +45,9 @@ test vgedge_wiring_sum {
 
 test vgedge_edges_by_hand {
     set footers {foot_x16 foot_x8 foot_x4 foot_x2}
-    if {[catch {exec signoff extract signoff/deepfooter.toml modesel4 {*}$footers 2>@1} message]} {
-        error "signoff extract failed: $message"
-    }
+    set netlists [extract_cells build/tests/vgedge_hand_cells [linsert $footers 0 modesel4]]
     set header [concat [spice::models tt] [list ".temp 85" ".param vdd=1.8"] \
-        [lmap name [linsert $footers 0 modesel4] {string cat ".include " [file normalize build/extracted/$name.spice]}]]
+        [lmap name [linsert $footers 0 modesel4] {string cat ".include " [file normalize $netlists/$name.spice]}]]
     set bench [spice::figures [spice::run build/tests/vgedge_hand [spice::wrap benches/vgedge.sp $header]] \
         {vg_rise_ns vg_fall_ns}]
     set devices [spice::figures [spice::run build/tests/vgedge_hand_devices [spice::wrap benches/hand/vgedge_charge.sp {}]] \
@@ -57,7 +56,7 @@ test vgedge_edges_by_hand {
     # the row's gate wiring over the window of 0.6 VDD is added to the bare gates' charge
     set wiring 0.0
     foreach name $footers {
-        set f [open build/extracted/$name.spice r]
+        set f [open $netlists/$name.spice r]
         set wiring [expr {$wiring + [wiring_ff [read $f] G]}]
         close $f
     }
