@@ -1,13 +1,5 @@
 source tests/lib/spice.tcl
-
-set modes_figures {vg_error_mv vg_error_00_mv vg_error_01_mv vg_error_10_mv vg_error_11_mv}
-set modes_names {snore dream sleep active}
-set modes_mode_figures {leak_pa vg_v vvss_v wake_from_v wake_ns wake_energy_fj wake_charge_fc resupply_fj}
-set modes_ratios {leak_dream_over_snore leak_sleep_over_dream leak_active_over_sleep
-    wake_snore_over_dream wake_dream_over_sleep}
-set modes_all [concat $modes_figures $modes_ratios \
-    {wake_sleep_ns leak_inversions wake_inversions gmin_shift_mv gap_spread_pct} \
-    [concat {*}[lmap mode $modes_names {lmap figure $modes_mode_figures {string cat $mode _ $figure}}]]]
+source tests/lib/modes.tcl
 
 # stand-in cells of tests/cases/modes_stub.sp: leakage in pA and held VVSS in volts for each code
 set modes_stub_defaults {
@@ -151,7 +143,7 @@ test modes_just_past_the_limit {
 # every figure of the bench against the stub's closed-form values; the stub's modesel4 draws 1.8 uA
 # of its own, which a leakage read from the wrong source would show
 test modes_figures_by_hand {
-    set f [spice::figures [modes_stub_run modes_hand {}] $::modes_all]
+    set f [spice::figures [modes_stub_run modes_stub_by_hand {}] $::modes_all]
     set hand [modes_by_hand {}]
     foreach mode $::modes_names {
         near_figure $f ${mode}_leak_pa [dict get $hand ${mode}_leak_pa] 1e-6

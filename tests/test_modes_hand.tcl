@@ -1,4 +1,6 @@
 source tests/lib/spice.tcl
+source tests/lib/extract.tcl
+source tests/lib/modes.tcl
 
 # figures of the modes bench that no sign-off check simulates again, at tt_085C_1v80 on the
 # extracted cells, each against a second simulation
@@ -8,11 +10,9 @@ proc modes_extracted_figures {} {
     if {[info exists modes_extracted]} {
         return $modes_extracted
     }
-    if {[catch {exec signoff extract signoff/deepfooter.toml modesel4 foot_x4 inv_x1 2>@1} message]} {
-        error "signoff extract failed: $message"
-    }
+    set netlists [extract_cells build/tests/modes_hand_cells {modesel4 foot_x4 inv_x1}]
     set header [concat [spice::models tt] [list ".temp 85" ".param vdd=1.8"] \
-        [lmap cell {modesel4 foot_x4 inv_x1} {string cat ".include " [file normalize build/extracted/$cell.spice]}]]
+        [lmap cell {modesel4 foot_x4 inv_x1} {string cat ".include " [file normalize $netlists/$cell.spice]}]]
     set modes_extracted [spice::figures [spice::run build/tests/modes_hand [spice::wrap benches/modes.sp $header]] \
         $::modes_all]
     return $modes_extracted
@@ -60,7 +60,7 @@ test modes_snore_wake_by_hand {
     set bench [modes_extracted_figures]
     set top [dict get $bench snore_wake_from_v]
     set header [concat [spice::models tt] [list ".temp 85" ".param vdd=1.8" ".param swing_top=$top" \
-        ".include [file normalize build/extracted/foot_x4.spice]"]]
+        ".include [file normalize build/tests/modes_hand_cells/extracted/foot_x4.spice]"]]
     set footer [spice::figures [spice::run build/tests/modes_hand_footer [spice::wrap benches/hand/modes_footer_on.sp $header]] \
         {on_current_ua}]
     set swing [expr {$top - 0.01}]
