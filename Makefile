@@ -256,6 +256,7 @@ update:
 	$(MAKE) datasheets
 	cp $(DATASHEETS) doc/cells/
 
+# the unit test files side by side, as many at a time as make's -j
 test: all
 	$(TCLSH) tests/run.tcl
 
