@@ -1,6 +1,9 @@
 namespace eval char {
     variable start 0.2
     variable cap_slew 0.04
+
+    # current tolerance of every run, A, which sets the resolution of the leakage figures
+    variable abstol 1e-15
 }
 
 proc char::fmt {value} {
@@ -18,13 +21,14 @@ proc char::hold {slew load} {
 }
 
 proc char::deck {name corner_name netlist} {
+    variable abstol
     set cell [cell $name]
     set corner [corner $corner_name]
     set vdd [dict get $corner vdd]
     set lines [list "* characterisation of $name at $corner_name" \
         ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" [dict get $corner process]" \
         ".temp [dict get $corner temp]" \
-        ".option gmin=1e-15 abstol=1e-15" \
+        ".option gmin=1e-15 abstol=[fmt $abstol]" \
         ".include \"$netlist\""]
 
     # supplies, inputs and loads

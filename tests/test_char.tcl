@@ -112,12 +112,18 @@ test char_constant_keys_and_deck {
     }
 }
 
-proc constant_cell_text {data} {
-    file mkdir build/tests/char_constant
-    set lef build/tests/char_constant/tie.lef
+# a LEF of the cell's size alone, in a folder of the test's own
+proc stub_lef {folder name width} {
+    file mkdir $folder
+    set lef $folder/$name.lef
     set f [open $lef w]
-    puts $f "MACRO tie\n  SIZE 1.840 BY 5.440 ;\nEND tie"
+    puts $f "MACRO $name\n  SIZE $width BY 5.440 ;\nEND $name"
     close $f
+    return $lef
+}
+
+proc constant_cell_text {data} {
+    set lef [stub_lef build/tests/char_constant tie 1.840]
     return [join [char::cell_group tie $data $lef 1.8] "\n"]
 }
 
@@ -156,4 +162,64 @@ test char_constant_missing_leakage {
     refuses "*missing measurement: leak cell*" {char::parse "result done\n" {{leak cell}}}
     refuses "*unexpected result: result leak 0 1e-12*" {char::parse "result leak 0 1e-12\nresult done\n" {{leak cell}}}
     refuses "*leak cell*" {constant_cell_text {}}
+}
+
+# leakage within the resolution of zero, and either side of its limits
+test char_leakage_resolution_limits {
+    set resolution [char::leakage_resolution 1.8]
+    equal 1.8e-06 [char::num $resolution]
+    foreach {share written} {0.999999 0.0 -0.999999 0.0 1.000001 kept 0 0.0} {
+        set value [expr {$share * $resolution}]
+        set result [char::leakage_value $value $resolution probe]
+        if {$written eq "kept"} {
+            set written $value
+        }
+        if {$result != $written} {
+            error "[char::num $value] nW written as $result"
+        }
+    }
+    refuses "*probe is -1.8e-06 nW, below zero by more than the resolution of 1.8e-06 nW*" {
+        char::leakage_value [expr {-1.000001 * $resolution}] $resolution probe
+    }
+    refuses "*below zero*" {char::leakage_value -0.01 $resolution probe}
+}
+
+proc footer_library {leak_on} {
+    set lef [stub_lef build/tests/char_leakage foot_x16 11.960]
+    set data [dict create {cap G rise} 3.5e-14 {cap G fall} 3.5e-14 {leak 0} 4.83949e-10 {leak 1} $leak_on]
+    foreach g [char::switch_gate_levels 1.8] {
+        foreach v [char::switch_vvss_levels 1.8] {
+            dict set data [list dc [char::fmt $g] [char::fmt $v]] [expr {1e-3 * $g * $v}]
+        }
+    }
+    return [char::library tt_085C_1v80 foot_x16 [dict create foot_x16 $data] [dict create foot_x16 $lef]]
+}
+
+# foot_x16's figure with G high at tt_085C_1v80, -18.7 aW, comes out as 0 with the resolution stated
+test char_footer_negative_leakage_written_as_zero {
+    set text [footer_library -1.8735e-17]
+    if {![regexp {when : "G";\s*value : 0;} $text]} {
+        error "leakage with G high is not written as 0:\n$text"
+    }
+    if {![regexp {when : "!G";\s*value : 0.483949;} $text]} {
+        error "leakage with G low is not kept:\n$text"
+    }
+    if {[regexp -line {^\s*(value|cell_leakage_power) : -} $text line]} {
+        error "negative power in the Liberty text: $line"
+    }
+    set comment [lindex [split $text "\n"] 1]
+    if {![string match "/\\* leakage is resolved to 1.8e-06 nW (ngspice abstol 1e-15 A at VPWR)*written as 0 \\*/" $comment]} {
+        error "no statement of the resolution on the second line: $comment"
+    }
+}
+
+test char_footer_leakage_below_resolution_refused {
+    refuses "*leakage of foot_x16 when G is -1e-05 nW, below zero*" {footer_library -1e-14}
+}
+
+test char_constant_leakage_below_resolution {
+    set text [constant_cell_text {{leak cell} -4e-19}]
+    if {![string match {*cell_leakage_power : 0;*} $text]} {
+        error "the tie's leakage is not written as 0:\n$text"
+    }
 }
