@@ -156,6 +156,11 @@ proc char::charge_lines {pin vdd} {
         "echo \"result cap $pin fall \$&cap_fall\""]
 }
 
+# The trapezoidal method leaves the supply current ringing from step to step long after an edge
+# (0.24 uW in inv_x1), and a heavy load can still be charging when a half ends, so no sample of
+# the transient stands for the static power. It comes from operating points of the state on
+# either side of the input's crossing, and the energy is the trapezoidal sum, which the
+# ringing cancels out of.
 proc char::arc_blocks {cell vdd} {
     variable slews
     variable start
@@ -188,6 +193,9 @@ proc char::arc_blocks {cell vdd} {
                     set static {}
                 }
                 set drawn [join [concat [list [supply_power $cell $vdd]] $static] " + "]
+                foreach {level name} [list 0 static_low $vdd static_high] {
+                    lappend lines {*}[hold_input $pin $level] "op" "let static = $drawn" "set $name = \$&static"
+                }
                 set i 0
                 foreach slew $slews {
                     set j 0
@@ -196,6 +204,7 @@ proc char::arc_blocks {cell vdd} {
                         set width [hold $slew $load]
                         set mid [expr {$start + $ramp_time + $width}]
                         set stop [expr {$mid + $ramp_time + $width}]
+                        set cross [expr {$start + $ramp_time / 2.0}]
                         set max_step [expr {min(0.01, max(0.002, $ramp_time / 20.0))}]
                         set edge [fmt ${ramp_time}e-9]
                         set key "arc $pin $output $k $i $j"
@@ -205,10 +214,9 @@ proc char::arc_blocks {cell vdd} {
                             "tran 1p [fmt ${stop}e-9] 0 [fmt ${max_step}e-9]" \
                             {*}[edge_measures $pin $output $first_output_edge $vdd] \
                             "let drawn = $drawn" \
-                            "meas tran energy_first integ drawn from=0 to=[fmt ${mid}e-9]" \
-                            "meas tran energy_second integ drawn from=[fmt ${mid}e-9] to=[fmt ${stop}e-9]" \
-                            "meas tran static_first find drawn at=[fmt [expr {($mid - 0.01) * 1e-9}]]" \
-                            "meas tran static_second find drawn at=[fmt [expr {($stop - 0.01) * 1e-9}]]"
+                            "let energy = integ(drawn)" \
+                            "meas tran energy_first find energy at=[fmt ${mid}e-9]" \
+                            "let energy_second = energy\[length(energy) - 1\] - energy_first"
                         foreach {name expression} {
                             delay_rise delay_rise
                             delay_fall delay_fall
@@ -218,8 +226,10 @@ proc char::arc_blocks {cell vdd} {
                             lappend lines "echo \"result $key $name \$&$expression\""
                         }
                         lappend lines \
-                            "let energy_first = energy_first - static_first * [fmt ${mid}e-9]" \
-                            "let energy_second = energy_second - static_second * [fmt [expr {($stop - $mid) * 1e-9}]]" \
+                            "let energy_first = energy_first - (\$static_low) * [fmt ${cross}e-9]\
+                                - (\$static_high) * [fmt [expr {($mid - $cross) * 1e-9}]]" \
+                            "let energy_second = energy_second - (\$static_high) * [fmt [expr {($cross - $start) * 1e-9}]]\
+                                - (\$static_low) * [fmt [expr {($stop - $mid - $cross + $start) * 1e-9}]]" \
                             "echo \"result $key energy_first \$&energy_first\"" \
                             "echo \"result $key energy_second \$&energy_second\""
                         incr j

@@ -223,3 +223,35 @@ test char_constant_leakage_below_resolution {
         error "the tie's leakage is not written as 0:\n$text"
     }
 }
+
+# each half of every arc's run is split at the input's 50 % crossing between the static power
+# of the state before it and after it, and no sample of the transient is taken
+test char_arc_static_spans_each_half {
+    set deck [split [char::deck iso_x1 tt_085C_1v80 build/extracted/iso_x1.spice] "\n"]
+    if {[llength [lsearch -all -regexp $deck {find drawn|avg drawn}]] > 0} {
+        error "the deck samples the drawn power"
+    }
+    set statics 0
+    set halves 0
+    foreach line $deck {
+        if {[regexp {^set static_(low|high) = \$&static$} $line]} {
+            incr statics
+        } elseif {[regexp {^alter @vin_\w+\[pulse\] = \[ 0 [0-9.]+ (\S+) (\S+) \S+ (\S+) 1 \]$} $line -> start ramp width]} {
+            set mid [expr {$start + $ramp + $width}]
+            set cross [expr {$start + $ramp / 2}]
+        } elseif {[regexp {^tran \S+ (\S+) } $line -> stop]} {
+        } elseif {[regexp {^let energy_(first|second) = energy_\1 - \(\$static_(low|high)\) \* (\S+) - \(\$static_(low|high)\) \* (\S+)$} \
+                $line -> half before t1 after t2]} {
+            set expected [expr {$half eq "first" ? "low high $cross [expr {$mid - $cross}]"
+                : "high low [expr {$cross - $start}] [expr {$stop - $mid - $cross + $start}]"}]
+            foreach want $expected got [list $before $after $t1 $t2] {
+                if {[string is double -strict $want] ? abs($want - $got) > 1e-5 * abs($want) : $want ne $got} {
+                    error "$line: expected $expected"
+                }
+            }
+            incr halves
+        }
+    }
+    # two arcs of 25 points, a state each, and two operating points a state
+    equal {100 4} [list $halves $statics]
+}

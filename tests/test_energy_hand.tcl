@@ -3,10 +3,10 @@ source tests/lib/spice.tcl
 # inv_x1's rise_power and fall_power at tt_085C_1v80, each edge against a second simulation
 
 namespace eval energy {
-    # The two edges differ by 0.008 pJ and the load's CV2 is 0.016 pJ, so 0.0003 pJ a side
-    # catches an exchanged pair or the CV2 on the wrong edge. The table's 10 ps step puts its
-    # fall 0.00008 pJ below the deck's.
-    variable tolerance 0.0003
+    # 3 % of the fall's 0.001 pJ. The characteriser's 10 ps step leaves its table within 0.00001 pJ
+    # of the deck's 1 ps step, and a static power sampled on the supply current's ringing put
+    # the fall 0.00008 pJ low.
+    variable tolerance 0.00003
 }
 
 proc energy::read_text {path} {
@@ -171,33 +171,53 @@ test energy_inv_x1_by_second_simulation {
     }
 }
 
+# the deck's figures, and the table's from make char at a 10 ps step
 set energy_deck {rise 0.0068977 fall -0.00101608}
+set energy_table {rise 0.0069041 fall -0.00100789}
+
+proc energy::table_with {args} {
+    return [dict merge $::energy_table $args]
+}
+
+test energy_compare_table_accepted {
+    energy::compare $::energy_table $::energy_deck $::energy::tolerance
+}
 
 test energy_compare_exchanged_refused {
-    refuses "*output rise differs*output fall differs*" {
-        energy::compare {rise -0.00109686 fall 0.0069353} $::energy_deck $::energy::tolerance
+    refuses "output rise differs*output fall differs*" {
+        energy::compare {rise -0.00100789 fall 0.0069041} $::energy_deck $::energy::tolerance
     }
 }
 
 # the load's CV2 taken off the fall instead of the rise, and half off each
 test energy_compare_load_on_wrong_edge_refused {
     set cv2 [expr {0.005 * 1.8 * 1.8}]
-    refuses "*output rise differs*output fall differs*" {
-        energy::compare [list rise [expr {0.0069353 + $cv2}] fall [expr {-0.00109686 - $cv2}]] \
+    refuses "output rise differs*output fall differs*" {
+        energy::compare [list rise [expr {0.0069041 + $cv2}] fall [expr {-0.00100789 - $cv2}]] \
             $::energy_deck $::energy::tolerance
     }
-    refuses "*output rise differs*output fall differs*" {
-        energy::compare [list rise [expr {0.0069353 + $cv2 / 2}] fall [expr {-0.00109686 - $cv2 / 2}]] \
+    refuses "output rise differs*output fall differs*" {
+        energy::compare [list rise [expr {0.0069041 + $cv2 / 2}] fall [expr {-0.00100789 - $cv2 / 2}]] \
             $::energy_deck $::energy::tolerance
     }
 }
 
-test energy_compare_factor_of_two_refused {
-    refuses "*output fall differs*" {
-        energy::compare {rise 0.0069353 fall -0.00219372} $::energy_deck $::energy::tolerance
+# the fall as the characteriser took it with the static power sampled at one point
+test energy_compare_sampled_static_refused {
+    refuses "output fall differs*" {
+        energy::compare [energy::table_with fall -0.00109686] $::energy_deck $::energy::tolerance
     }
-    refuses "*output rise differs*" {
-        energy::compare {rise 0.0138706 fall -0.00109686} $::energy_deck $::energy::tolerance
+}
+
+test energy_compare_factor_of_two_refused {
+    refuses "output fall differs*" {
+        energy::compare [energy::table_with fall -0.00201578] $::energy_deck $::energy::tolerance
+    }
+    refuses "output fall differs*" {
+        energy::compare [energy::table_with fall -0.000503945] $::energy_deck $::energy::tolerance
+    }
+    refuses "output rise differs*" {
+        energy::compare [energy::table_with rise 0.0138082] $::energy_deck $::energy::tolerance
     }
 }
 
