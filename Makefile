@@ -226,12 +226,13 @@ build/study/study_kit.rst: build/extracted/stamp build/extracted/kit.stamp study
 
 study-kit: build/study/study_kit.rst
 
-# a datasheet of every cell from the committed Liberty, LEF and results tables and the
-# hand-written notes in doc/cells/notes; make update copies them into doc/cells
+# a datasheet of every cell from the committed Liberty, LEF and results tables, the open rows of
+# the specification and the hand-written notes in doc/cells/notes; make update copies them into doc/cells
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 
 $(DATASHEETS) &: char/datasheet.tcl char/cells.tcl $(CORNERS:%=lib/deepfooter_%.lib) $(CELLS:%=lef/%.lef) \
-		lef/dfcore.lef doc/study_sizing.rst doc/latch_table.rst $(wildcard doc/cells/notes/*.rst)
+		lef/dfcore.lef doc/study_sizing.rst doc/latch_table.rst signoff/pending signoff/deepfooter.limits.toml \
+		$(wildcard doc/cells/notes/*.rst)
 	$(TCLSH) char/datasheet.tcl -o build/datasheets $(CELLS)
 
 datasheets: $(DATASHEETS)

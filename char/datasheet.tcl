@@ -37,6 +37,10 @@ namespace eval sheet {
 
     # VVSS at which Ron is read from the footer's dc_current table, V
     variable ron_vvss 0.05
+
+    # the sign-off configuration whose open specification rows the footers and modesel4 list
+    variable config deepfooter
+    variable spec_pages {modesel4}
 }
 
 proc sheet::read_text {path} {
@@ -619,6 +623,131 @@ proc sheet::read_notes {path} {
     return [list [string trim [join $lines "\n"] "\n"] ""]
 }
 
+# specification rows and open items
+
+# [[spec]] rows of a limits file in their order, each with its figure, bound, about and corners.
+# Only single-line values are read: strings without escapes, numbers, booleans, arrays and
+# inline tables.
+proc sheet::read_limits {path} {
+    set rows [dict create]
+    set records {}
+    set record ""
+    set number 0
+    foreach line [split [read_text $path] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^(\[\[[A-Za-z0-9_.]+\]\]|\[[A-Za-z0-9_.]+\])$} $line]} {
+            lappend records $record
+            set record [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: unreadable line '$line'"
+        }
+        if {[regexp {^"([^"\\]*)"$} $value -> text]} {
+            set value $text
+        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+            set value [lmap item [split $items ,] {
+                set item [string trim $item]
+                if {![regexp {^"([^"\\]*)"$} $item -> text]} {
+                    error "$path:$number: unreadable item '$item' of $key"
+                }
+                set text
+            }]
+        } elseif {$value in {true false} || [regexp {^\{.*\}$} $value]} {
+        } else {
+            set value [number $value "$key at $path:$number"]
+        }
+        if {$record ne ""} {
+            if {[dict exists $record $key]} {
+                error "$path:$number: $key given twice"
+            }
+            dict set record $key $value
+        }
+    }
+    lappend records $record
+
+    foreach record $records {
+        if {$record eq ""} {
+            continue
+        }
+        set where "the row at $path:[dict get $record line]"
+        foreach key {name figure} {
+            if {![dict exists $record $key]} {
+                error "$where has no $key"
+            }
+        }
+        set name [dict get $record name]
+        if {[dict exists $rows $name]} {
+            error "$path gives row $name twice"
+        }
+        if {![regexp {^[A-Za-z0-9_]+\.[A-Za-z0-9_]+$} [dict get $record figure]]} {
+            error "$where has figure '[dict get $record figure]', not BENCH.NAME"
+        }
+        set bounds {}
+        foreach key {min max} {
+            if {[dict exists $record $key]} {
+                lappend bounds "$key [number [dict get $record $key] "$key of $name in $path"]"
+            }
+        }
+        if {[llength $bounds] == 0} {
+            error "$where has neither min nor max"
+        }
+        set limit [join $bounds ", "]
+        if {[dict exists $record unit]} {
+            append limit " [dict get $record unit]"
+        }
+        set about [expr {[dict exists $record about] ? [dict get $record about] : ""}]
+        set corners [expr {[dict exists $record corners] ? [dict get $record corners] : ""}]
+        dict set rows $name [dict create figure [dict get $record figure] limit $limit about $about \
+            corners $corners]
+    }
+    return $rows
+}
+
+# rows of the specification that the open items list, in the limits file's order
+proc sheet::open_rows {pending limits} {
+    variable config
+    set rows [read_limits $limits]
+    set open [dict create]
+    set number 0
+    foreach line [split [read_text $pending] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+\S} $line -> key]} {
+            error "$pending:$number: '$line' is not a key and its reason"
+        }
+        set parts [split $key :]
+        if {[lindex $parts 0] ne $config || [lindex $parts 1] ne "spec"} {
+            continue
+        }
+        set row [lindex $parts 2]
+        if {[llength $parts] != 3 || ![regexp {^[A-Za-z0-9_]+$} $row]} {
+            error "$pending:$number: $key names no single row of the specification"
+        }
+        if {![dict exists $rows $row]} {
+            error "$pending:$number: $row is no row of $limits"
+        }
+        if {[dict exists $open $row]} {
+            error "$pending:$number: $row is listed twice"
+        }
+        dict set open $row 1
+    }
+    set found {}
+    dict for {row record} $rows {
+        if {[dict exists $open $row]} {
+            lappend found [dict merge [dict create row $row] $record]
+        }
+    }
+    return $found
+}
+
 # page
 
 proc sheet::list_table {header rows {title ""}} {
@@ -1053,11 +1182,32 @@ proc sheet::footer_part {name views sizing} {
         [prose "Ron is $millivolts mV over the Liberty dc_current with G at VPWR and VVSS at $millivolts mV.\
             Ioff is the leakage with G low and VVSS at VPWR, over VPWR. The figures from the width down are\
             those of the footer sizing guide, which places the footer under a copy of the load block\
-            (Closed-form study, section Footer sizing)."] \
+            (page Study, section Footer sizing). The wake-up from Snore is taken with G stepped from 0 V\
+            to VPWR by an ideal source. Through modesel4, whose VG rises over a longer edge, the load wakes\
+            more slowly, and the page Sleep modes (section Figures at the chosen levels) gives that wake-up\
+            for foot_x4."] \
         [list_table [concat figure $corners] $rows] \
         [prose "The average-current rating from the footer's VVSS metal is [dict get $sizing rating] mA,\
             limited by its [dict get $sizing limit]. It holds at every corner, because the sizing guide\
             applies no derating."]]
+}
+
+proc sheet::spec_part {rows pending} {
+    set parts [list [section Specification]]
+    if {[llength $rows] == 0} {
+        lappend parts "$pending lists no row of the specification."
+        return $parts
+    }
+    set table [lmap record $rows {
+        set corners [dict get $record corners]
+        list [dict get $record row] [dict get $record figure] [dict get $record about] \
+            [dict get $record limit] [expr {[llength $corners] > 0 ? [series $corners] : "every corner"}]
+    }]
+    lappend parts [prose "The library misses the rows of the specification below, each of which $pending\
+        lists with its figures. The page Sleep modes (section Figures at the chosen levels) gives the\
+        benches' figures at both corners and the cause of each miss."] \
+        [list_table {row figure bound limit corners} $table]
+    return $parts
 }
 
 # options: notes as read_notes gives them, and the retention of a gated cell or the sizing
@@ -1083,6 +1233,9 @@ proc sheet::page {name views lef site_width inputs options} {
     if {$kind eq "footer"} {
         lappend parts {*}[footer_part $name $views [dict get $options sizing]]
     }
+    if {[dict exists $options open]} {
+        lappend parts {*}[spec_part [dict get $options open] [dict get $options pending]]
+    }
     if {$sections ne ""} {
         lappend parts $sections
     }
@@ -1096,6 +1249,8 @@ proc sheet::main {arguments} {
     set sizing doc/study_sizing.rst
     set latch doc/latch_table.rst
     set notes doc/cells/notes
+    set pending signoff/pending
+    set limits signoff/deepfooter.limits.toml
     set folder ""
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
@@ -1105,13 +1260,15 @@ proc sheet::main {arguments} {
             -sizing {set sizing $value}
             -latch {set latch $value}
             -notes {set notes $value}
+            -pending {set pending $value}
+            -limits {set limits $value}
             -o {set folder $value}
             default {error "unknown option $option"}
         }
     }
     if {$folder eq "" || [llength $arguments] == 0} {
         error "usage: tclsh char/datasheet.tcl \[-lib FILE\]... \[-lef FOLDER\] \[-sizing FILE\] \[-latch FILE\]\
-            \[-notes FOLDER\] -o FOLDER CELL..."
+            \[-notes FOLDER\] \[-pending FILE\] \[-limits FILE\] -o FOLDER CELL..."
     }
     set order [dict keys $::char::corners]
     if {[llength $libraries] == 0} {
@@ -1138,6 +1295,9 @@ proc sheet::main {arguments} {
     }
     set libraries [lmap corner $order {dict get $by_corner $corner}]
 
+    variable spec_pages
+    set open {}
+    set open_read 0
     set pages [dict create]
     foreach name $arguments {
         set views [lmap library $libraries {cell_view $library $name}]
@@ -1155,6 +1315,15 @@ proc sheet::main {arguments} {
                 dict set options retention [retention $latch $order]
                 lappend inputs $latch
             }
+        }
+        if {[kind $name $views] eq "footer" || $name in $spec_pages} {
+            if {!$open_read} {
+                set open [open_rows $pending $limits]
+                set open_read 1
+            }
+            dict set options open $open
+            dict set options pending $pending
+            lappend inputs $pending $limits
         }
         set note_path [file join $notes $name.rst]
         if {[file exists $note_path]} {

@@ -1,7 +1,8 @@
 source char/datasheet.tcl
 
 set datasheet_stubs {-lef tests/cases/datasheet_lef -sizing tests/cases/datasheet_sizing.rst
-    -latch tests/cases/datasheet_latch.rst -notes tests/cases/datasheet_notes}
+    -latch tests/cases/datasheet_latch.rst -notes tests/cases/datasheet_notes
+    -pending tests/cases/datasheet_pending.txt -limits tests/cases/datasheet_limits.toml}
 
 # status and output of the generator, which writes into a fresh folder
 proc datasheet_run {folder options cells} {
@@ -258,5 +259,67 @@ test datasheet_footer_figures_agree {
                 error "Ioff of $footer at $corner is [dict get $view footer ioff] pA against $off pA in dc_current"
             }
         }
+    }
+}
+
+# the open rows in the limits file's order, whatever the order of the open items, on the
+# footer's page only
+test datasheet_open_rows_in_either_order {
+    set libraries {-lib tests/cases/datasheet_b.lib -lib tests/cases/datasheet_a.lib}
+    set reversed [string map {datasheet_pending.txt datasheet_pending_reversed.txt} $::datasheet_stubs]
+    lassign [datasheet_run build/tests/datasheet/open [concat $libraries $::datasheet_stubs] {inv_x1 foot_x4}] status
+    equal 0 $status
+    lassign [datasheet_run build/tests/datasheet/reversed [concat $libraries $reversed] foot_x4] status
+    equal 0 $status
+    set page build/tests/datasheet/open/foot_x4.rst
+    # the file's name is on the page and moves the line breaks
+    set reversed_text [string map {datasheet_pending_reversed.txt datasheet_pending.txt} \
+        [sheet::read_text build/tests/datasheet/reversed/foot_x4.rst]]
+    equal [regsub -all {\s+} [sheet::read_text $page] " "] [regsub -all {\s+} $reversed_text " "]
+    set table [lsearch -inline -index 1 [sheet::list_tables $page] {row figure bound limit corners}]
+    equal [list {span_ss vgnd.span_v {stand-in span} {min 0.2 V} ss_115C_1v60} \
+        {ratio_both modes.ratio {stand-in ratio} {min 1.1} {every corner}}] [lindex $table 2]
+    set text [regsub -all {\s+} [sheet::read_text $page] " "]
+    foreach phrase {
+        "each of which tests/cases/datasheet_pending.txt lists with its figures"
+        "The page Sleep modes (section Figures at the chosen levels) gives"
+        "tests/cases/datasheet_pending.txt and tests/cases/datasheet_limits.toml; do not edit"
+    } {
+        if {[string first $phrase $text] < 0} {
+            error "'$phrase' not on the page"
+        }
+    }
+    if {[string first "\nSpecification\n" [sheet::read_text build/tests/datasheet/open/inv_x1.rst]] >= 0} {
+        error "a gated cell's page lists the open rows"
+    }
+
+    set none [string map {datasheet_pending.txt datasheet_pending_none.txt} $::datasheet_stubs]
+    lassign [datasheet_run build/tests/datasheet/none [concat $libraries $none] foot_x4] status
+    equal 0 $status
+    if {[string first "\nSpecification\n-------------\n\ntests/cases/datasheet_pending_none.txt lists no row of\
+            the specification.\n" [sheet::read_text build/tests/datasheet/none/foot_x4.rst]] < 0} {
+        error "a page without open rows does not say so"
+    }
+}
+
+test datasheet_open_items_refused {
+    set libraries {-lib tests/cases/datasheet_b.lib -lib tests/cases/datasheet_a.lib}
+    foreach {file pattern} {
+        no_such_pending.txt "*no file tests/cases/no_such_pending.txt*"
+        datasheet_pending_no_reason.txt "*datasheet_pending_no_reason.txt:3: 'deepfooter:spec:ratio_both' is not a key and its reason*"
+        datasheet_pending_unknown_row.txt "*datasheet_pending_unknown_row.txt:2: nokit_row is no row of tests/cases/datasheet_limits.toml*"
+        datasheet_pending_wildcard.txt "*datasheet_pending_wildcard.txt:2: deepfooter:spec:ratio_\* names no single row*"
+        datasheet_pending_twice.txt "*datasheet_pending_twice.txt:3: span_ss is listed twice*"
+    } {
+        set options [concat $libraries [string map [list datasheet_pending.txt $file] $::datasheet_stubs]]
+        datasheet_fails build/tests/datasheet/pending $options foot_x4 $pattern
+    }
+    foreach {file pattern} {
+        no_such_limits.toml "*no file tests/cases/no_such_limits.toml*"
+        datasheet_limits_garbled.toml "*min at tests/cases/datasheet_limits_garbled.toml:22 is '1.1x', not a number*"
+        datasheet_limits_no_figure.toml "*the row at tests/cases/datasheet_limits_no_figure.toml:19 has no figure*"
+    } {
+        set options [concat $libraries [string map [list datasheet_limits.toml $file] $::datasheet_stubs]]
+        datasheet_fails build/tests/datasheet/limits $options foot_x4 $pattern
     }
 }
