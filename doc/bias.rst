@@ -12,7 +12,8 @@ Measurement
 A mode's leakage, steady VVSS and wake-up time depend on its own gate level alone, so each
 level is measured once and the pairs are combined afterwards. The sweep places modesel4,
 foot_x4 and the load block of benches/load.sp, all extracted, with the kit's combined models,
-and measures each mode as the modes bench does:
+and runs ngspice with HSPICE compatibility, as the sign-off command does. It measures each
+mode as the modes bench does:
 
 - Leakage is the steady current from the load's VPWR source, and the steady VVSS comes from
   the same ``.op``, with S1 and S0 held at the mode's code.
@@ -22,10 +23,12 @@ and measures each mode as the modes bench does:
   10 mV as VG crosses.
 
 Dream is measured on code 01 and Sleep on code 10 at every level, because Sleep wakes through
-another path of modesel4. Both bias inputs are held at the level, so the input that is not
-selected moves nothing. Snore and Active are measured once. Any ngspice error, failed
-measurement, missing figure, or gate level more than 5 mV away from the selected one stops
-the sweep.
+another path of modesel4. Both bias inputs are held at the level, and at 0 V for Snore and
+Active, which are measured once. The level of an input that is not selected moves the steady
+figures by less than 0.01 %, but it moves the wake-ups by up to 0.03 %, because the nodes ML
+and MH swing to V1 and from V2 as S0 rises (see `Chosen pair`_). Any ngspice error, failed
+measurement, missing figure, or gate level more than 5 mV away from the selected one stops the
+sweep.
 
 The grid holds 122 levels, in 10 mV steps from 0 to 400 mV and in 1 mV steps from 80 to
 170 mV. On the 10 mV steps alone only one pair met the bounds below (100 mV and 150 mV). With
@@ -71,28 +74,28 @@ leak_dream_over_snore.
      - 80.0
      - 589.7
      - 299.6
-     - 591.3
-     - 63.3
-     - 234.6
+     - 590.6
+     - 63.0
+     - 234.3
    * - Dream
      - 142.7
      - 206.3
      - 225.2
-     - 603.7
-     - 51.6
-     - 220.2
+     - 602.9
+     - 51.4
+     - 220.0
    * - Sleep
      - 242.3
      - 51.5
      - 156.6
-     - 627.8
-     - 32.4
-     - 193.4
+     - 626.9
+     - 32.3
+     - 193.1
    * - Active
      - 315.8
      - 0.0
      - 0
-     - 683.2
+     - 682.0
      - 0.0
      - 0
 
@@ -118,6 +121,19 @@ leak_dream_over_snore.
      - 1.439
      - 1.139
 
+The leakage and steady VVSS of the table are those of the modes bench (page Sleep modes,
+section Figures at the chosen levels), and its wake-up times differ from the bench's by up to
+0.03 % through the levels of the inputs that are not selected. With V1 and V2 at 0 V, the modes
+bench wakes from Snore at ss_115C_1v60 in 0.234259 ns, the sweep's figure, against 0.234313 ns
+at the chosen levels (``signoff sim signoff/deepfooter.toml modes --corner ss_115C_1v60 --at
+v1_level=0 --at v2_level=0``). With V1 at 159 mV, it wakes from Sleep in 0.156558 ns at
+tt_085C_1v80 and 0.193139 ns at ss_115C_1v60, the sweep's figures, against 0.156511 ns and
+0.193045 ns at 96 mV (``signoff sim signoff/deepfooter.toml modes --corner CORNER``, with and
+without ``--at v1_level=0.159``). The change in Sleep's wake-up puts the search's
+gap_spread_pct at 24.2 % against the bench's 24.13 %, and its wake_dream_over_sleep at ss at
+1.139 against the bench's 1.140. The rows even_spacing and wake_dream_sleep_ss are judged on
+the bench's figures.
+
 The pair sits on two bounds. V2 is the highest level at which Active leaks at least 1.3 times
 as much as Sleep at tt, and V1 is the highest level at that V2 whose spacing stays within
 25 %. The ranking pushes V1 up, because leak_dream_over_snore is the smallest ratio at ss for
@@ -132,7 +148,8 @@ Running the search
 ------------------
 
 The sweep needs the extracted netlists, and runs one ngspice process with one thread for each
-corner. The two corners took 923 s and 919 s side by side. ::
+corner. The two corners took 1857 s (tt_085C_1v80) and 1845 s (ss_115C_1v60) side by side on a
+shared machine. ::
 
     make -j2 cells
     signoff extract signoff/deepfooter.toml inv_x1 foot_x4 modesel4

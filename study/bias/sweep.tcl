@@ -15,6 +15,10 @@ namespace eval sweep {
     variable stop 1.5n
     variable threshold 0.01
     variable vg_tolerance 0.005
+
+    # HSPICE compatibility, as the sign-off command runs ngspice; without it the load leaks about
+    # 0.1 % more at ss_115C_1v60
+    variable init {{set ngbehavior=hsa} {set ng_nomodcheck}}
 }
 
 # tt_085C_1v80 is process tt, 85 C, 1.80 V
@@ -122,8 +126,9 @@ proc sweep::parse {output corner levels_mv} {
 }
 
 proc sweep::run {corner levels_mv netlists load models folder} {
+    variable init
     file delete -force $folder
-    set output [spice::run $folder [deck $corner $levels_mv $netlists $load $models]]
+    set output [spice::run $folder [deck $corner $levels_mv $netlists $load $models] $init]
     set f [open $folder/run.out w]
     puts $f $output
     close $f
