@@ -49,9 +49,10 @@ by picoamperes.
 Steady states come from ``.op`` with S1 and S0 held at each code. Each wake-up is a transient
 that starts from its mode's steady state, because the select sources hold the mode's code at
 t = 0. S1 and S0 rise to 11 at 0.1 ns with 20 ps edges, and the run lasts 2 ns with a time
-step of at most 1 ps. The window of a wake-up opens when VG rises through VDD/2 and closes
-when VVSS first falls below 10 mV. The delay of modesel4 is the same for every mode and is
-left out, because it stands in its Liberty arc.
+step of at most 1 ps. The footer gate is driven by modesel4 itself, so VG rises at the pace of
+modesel4's pull-up into the footer. The window of a wake-up opens when VG rises through VDD/2
+and closes when VVSS first falls below 10 mV. The delay of modesel4 is the same for every mode
+and is left out, because it stands in its Liberty arc.
 
 .. list-table::
    :header-rows: 1
@@ -168,25 +169,38 @@ latch bench (see `State retention`_).
 
 .. include:: modes_table.rst
 
-With these levels, ``signoff run signoff/deepfooter.toml --only spec`` passes every mode row
-at tt_085C_1v80, even_spacing included (24.1 % against 25 %), and mode_error,
-wake_dream_sleep_ss, wake_sleep, leak_order, wake_order and modes_gmin at ss_115C_1v60. It
-misses leak_dream_snore_ss, leak_sleep_dream_ss, leak_active_sleep_ss and wake_snore_dream_ss
-at ss_115C_1v60. There the junctions of the gated NMOS to the grounded substrate carry current
-around the footer, so Active over Snore leakage is only 1.155 and Snore's VVSS only 63 mV.
-The misses stand in signoff/pending, each with its figures and the
-junction currents that explain it (``tclsh study/probes/junction_split.tcl``). About 404 pA
-of every mode's leakage at ss_115C_1v60 is junction current that no footer gates, against
-33 pA at tt_085C_1v80. Three attempts for each of these rows, a footer at L 0.50 um, foot_x2
-in place of foot_x4 and an isolated p-well, are recorded in study/attempts/ and run again by
-tests/test_attempts.tcl. Two of them meet one row each, but at the cost of another bound:
-foot_x2 gives leak_active_sleep_ss 1.114 with the footer at 6 % of the load's NMOS width
+With these levels, ``signoff run signoff/deepfooter.toml --only spec`` passes every mode row at
+tt_085C_1v80, even_spacing included (24.1 % against 25 %), and mode_error, wake_dream_sleep_ss,
+wake_sleep, leak_order, wake_order and modes_gmin at ss_115C_1v60. It misses
+leak_dream_snore_ss, leak_sleep_dream_ss, leak_active_sleep_ss and wake_snore_dream_ss at
+ss_115C_1v60. There the junctions of the gated NMOS to the grounded substrate carry current
+around the footer, so Active over Snore leakage is only 1.155 and Snore's VVSS only 63 mV. The
+vgnd bench, which holds the footer gate at each level from an ideal source, misses vgnd_span_ss
+for the same reason, with a span of 0.063 V against 0.2 V (``signoff sim
+signoff/deepfooter.toml vgnd --corner ss_115C_1v60``). The misses stand in signoff/pending,
+each with its figures and the junction currents that explain it (``tclsh
+study/probes/junction_split.tcl``), and the datasheets of the footers and modesel4 list them.
+About 404 pA of every mode's leakage at ss_115C_1v60 is junction current that no footer gates,
+against 33 pA at tt_085C_1v80. Three attempts for each of these rows, a footer at L 0.50 um,
+foot_x2 in place of foot_x4 and an isolated p-well, are recorded in study/attempts/ and run
+again by tests/test_attempts.tcl. Two of them meet one row each, but at the cost of another
+bound: foot_x2 gives leak_active_sleep_ss 1.114 with the footer at 6 % of the load's NMOS width
 instead of 12 %, and the isolated p-well gives leak_dream_snore_ss 1.107 at 5.2 times the
 leakage, because the deep n-well's own junction to the substrate is never gated.
 
 The pair lies on two of the search's bounds, so its margins are thin. Active over Sleep
 leakage at tt is 1.303 against the search's 1.3, and the gap spread is 24.1 % against the
 row's 25 %.
+
+Each wake-up here includes the rise of VG through modesel4. The footer datasheets take their
+wake-up from Snore from the footer sizing guide (page Study, section Footer sizing), whose
+ideal source steps the gate from 0 V to VDD in 20 ps, and give foot_x4 0.234 ns at
+tt_085C_1v80 and 0.151 ns at ss_115C_1v60, against 0.300 ns and 0.234 ns here. Each figure
+holds for its own gate drive. ``tclsh study/probes/mode_leakage.tcl`` places the load and
+foot_x4 twice, once with the gate stepped in 20 ps and once driven by modesel4, and gives
+0.234 ns and 0.300 ns at tt_085C_1v80 and 0.151 ns and 0.234 ns at ss_115C_1v60. Through
+modesel4, VG takes 174.1 ps at tt_085C_1v80 and 215.2 ps at ss_115C_1v60 from 50 to 90 % of
+VDD, so the footer is still turning on for much of the window.
 
 State retention
 ---------------
@@ -251,9 +265,11 @@ rising from VDD/2 when the window opens. Junction capacitance grows as VVSS fall
 the charge leaves at low voltage and the footer's energy is below the charge times the
 swing's mean.
 
-The leakage of each mode also agrees with ``tclsh study/probes/mode_leakage.tcl``, which
-drives the footer gate from an ideal source: 80.0, 228.0, 311.8 and 315.8 pA at
-tt_085C_1v80, and 591.3, 623.6, 676.5 and 683.2 pA at ss_115C_1v60.
+``tclsh study/probes/mode_leakage.tcl`` also holds the footer gate from an ideal source at 0 V,
+V1, V2 and VDD, reading V1 and V2 from benches/levels.sp, and runs ngspice with HSPICE
+compatibility, as the sign-off command does. Its leakage of 80.0, 142.7, 242.3 and 315.8 pA at
+tt_085C_1v80 and 590.6, 602.9, 626.9 and 682.0 pA at ss_115C_1v60 is the bench's to the last
+digit printed, so the gate levels that modesel4 sets add no error to the leakage.
 
 Unit tests
 ----------
@@ -266,6 +282,11 @@ equal neighbouring modes, start Sleep at 9 mV and 11 mV, move the gmin shift's l
 from Snore to Sleep and across its 1 mV limit, and place the gap spread at 20 %, 24.5 % and
 25.5 % with the widest gap at either end. A missing cell, a missing figure and a garbled one
 must fail.
+
+tests/test_mode_leakage.tcl runs the probe on the stand-in cells of the bias sweep, whose
+leakage, wake-up and VG rise have closed forms, and holds every figure against them. Levels
+that are missing, set twice, garbled or with V1 above V2 must fail, as must a missing netlist
+and cells without modesel4.
 
 Run time
 --------
