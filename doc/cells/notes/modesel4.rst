@@ -58,10 +58,10 @@ between the rails.
 
 All gates are 0.15 um long. The schematic is cells/modesel4.cdl.
 
-Energy of the bias arcs
------------------------
+Energy of the V1 to VG arc
+--------------------------
 
-The V1 to VG arcs show a negative energy on the rise, because V1's own source charges VG and
+The V1 to VG arc shows a negative energy on the rise, because V1's own source charges VG and
 the load, and the nodes that rise with V1 push charge through their capacitance into VPWR,
 which the falling edge draws back. With V1 rising in 0.12 ns into 30 fF at tt_085C_1v80,
 V1's source delivers 86.0 fC, of which the load takes 54.0 fC, VPWR 14.1 fC, VSS 11.0 fC and
