@@ -58,6 +58,10 @@ test mode_leakage_cells_refused {
         leakage_probe mode_leakage_cells mode_leakage_levels.sp -netlist tests/cases/mode_leakage_no_selector.sp \
             tt_085C_1v80
     }
+    refuses "*no model file tests/cases/no_such_models.spice*" {
+        exec tclsh study/probes/mode_leakage.tcl -levels tests/cases/mode_leakage_levels.sp \
+            -models tests/cases/no_such_models.spice -netlist tests/cases/bias_stub_cells.sp tt_085C_1v80 2>@1
+    }
     refuses "*corner 'nokit' is not written as*" {
         leakage_probe mode_leakage_cells mode_leakage_levels.sp -netlist tests/cases/bias_stub_cells.sp nokit
     }

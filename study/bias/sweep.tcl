@@ -156,13 +156,7 @@ proc sweep::main {corner} {
         }
         lappend netlists $path
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-    if {![file isfile $models]} {
-        error "no models $models"
-    }
+    set models [spice::model_file]
     set folder build/study/bias/$corner
     set figures [run $corner $bias::grid_mv $netlists [file normalize benches/load.sp] $models $folder]
     write_figures $folder/figures.txt $corner $bias::grid_mv $figures

@@ -170,16 +170,7 @@ proc probe::main {arguments} {
         }
     }
     set netlists [lmap netlist $netlists {file normalize $netlist}]
-    if {$models eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "PDK_ROOT is not set"
-        }
-        set models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-    }
-    if {![file isfile $models]} {
-        error "no model file $models"
-    }
-    set models [file normalize $models]
+    set models [spice::model_file $models]
     set levels [levels $levels_path]
 
     set lines {}

@@ -160,6 +160,21 @@ proc spice::models {corner} {
     return [list ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner"]
 }
 
+# the model library given, or the kit's combined one, as a full path that must exist
+proc spice::model_file {{given ""}} {
+    set path $given
+    if {$path eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "PDK_ROOT is not set"
+        }
+        set path $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+    }
+    if {![file isfile $path]} {
+        error "no model file $path"
+    }
+    return [file normalize $path]
+}
+
 # a deck file of the project, run in a folder of its own
 proc spice::run_file {folder path} {
     set f [open $path r]
