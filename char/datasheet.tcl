@@ -625,6 +625,20 @@ proc sheet::read_notes {path} {
 
 # specification rows and open items
 
+# line numbers and trimmed lines of a file, without blank lines and comments
+proc sheet::content_lines {path} {
+    set found {}
+    set number 0
+    foreach line [split [read_text $path] "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend found $number $line
+        }
+    }
+    return $found
+}
+
 # [[spec]] rows of a limits file in their order, each with its figure, bound, about and corners.
 # Only single-line values are read: strings without escapes, numbers, booleans, arrays and
 # inline tables.
@@ -632,13 +646,7 @@ proc sheet::read_limits {path} {
     set rows [dict create]
     set records {}
     set record ""
-    set number 0
-    foreach line [split [read_text $path] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [content_lines $path] {
         if {[regexp {^(\[\[[A-Za-z0-9_.]+\]\]|\[[A-Za-z0-9_.]+\])$} $line]} {
             lappend records $record
             set record [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
@@ -713,13 +721,7 @@ proc sheet::open_rows {pending limits} {
     variable config
     set rows [read_limits $limits]
     set open [dict create]
-    set number 0
-    foreach line [split [read_text $pending] "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [content_lines $pending] {
         if {![regexp {^(\S+)\s+\S} $line -> key]} {
             error "$pending:$number: '$line' is not a key and its reason"
         }

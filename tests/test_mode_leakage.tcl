@@ -1,3 +1,5 @@
+source tests/lib/spice.tcl
+
 # the mode leakage probe on the bias sweep's stand-in cells and models; an exit other than 0
 # raises its output
 proc leakage_probe {name levels args} {
@@ -65,4 +67,13 @@ test mode_leakage_cells_refused {
     refuses "*corner 'nokit' is not written as*" {
         leakage_probe mode_leakage_cells mode_leakage_levels.sp -netlist tests/cases/bias_stub_cells.sp nokit
     }
+}
+
+test mode_leakage_command_line {
+    equal {{a 1 b {x y}} {tt_085C_1v80 ss_115C_1v60}} \
+        [spice::command_line {tt_085C_1v80 -b x -a 1 ss_115C_1v60 -b y} {a 0 b {}} b]
+    equal {{a 0 b {}} {}} [spice::command_line {} {a 0 b {}} b]
+    refuses "unknown option -c" {spice::command_line {-c 1} {a 0}}
+    refuses "-a needs a value" {spice::command_line {tt_085C_1v80 -a} {a 0}}
+    refuses "corner 'nokit' is not written as*" {spice::command_line {nokit} {a 0}}
 }

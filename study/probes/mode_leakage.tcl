@@ -129,35 +129,10 @@ proc probe::report {corner levels figures} {
 
 proc probe::main {arguments} {
     variable cells
-    set levels_path benches/levels.sp
-    set netlists {}
-    set models ""
-    set folder build/probes/mode_leakage
-    set corners {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            -levels - -netlist - -models - -folder {
-                if {[llength $arguments] == 0} {
-                    error "$word needs a value"
-                }
-                set arguments [lassign $arguments value]
-                switch -- $word {
-                    -levels {set levels_path $value}
-                    -netlist {lappend netlists $value}
-                    -models {set models $value}
-                    -folder {set folder $value}
-                }
-            }
-            default {
-                if {[string match -* $word]} {
-                    error "unknown option $word"
-                }
-                spice::corner_setting $word
-                lappend corners $word
-            }
-        }
-    }
+    lassign [spice::command_line $arguments \
+        {levels benches/levels.sp netlist {} models "" folder build/probes/mode_leakage} netlist] options corners
+    set netlists [dict get $options netlist]
+    set folder [dict get $options folder]
     if {[llength $corners] == 0} {
         set corners {tt_085C_1v80 ss_115C_1v60}
     }
@@ -170,8 +145,8 @@ proc probe::main {arguments} {
         }
     }
     set netlists [lmap netlist $netlists {file normalize $netlist}]
-    set models [spice::model_file $models]
-    set levels [levels $levels_path]
+    set models [spice::model_file [dict get $options models]]
+    set levels [levels [dict get $options levels]]
 
     set lines {}
     foreach corner $corners {

@@ -160,6 +160,35 @@ proc spice::models {corner} {
     return [list ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner"]
 }
 
+# Options -NAME VALUE and corner names, in any order, as a dict of the options over their
+# defaults and a list of the corners. An option named in lists gathers every value given.
+proc spice::command_line {arguments defaults {lists {}}} {
+    set options $defaults
+    set corners {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {![string match -* $word]} {
+            corner_setting $word
+            lappend corners $word
+            continue
+        }
+        set name [string range $word 1 end]
+        if {![dict exists $defaults $name]} {
+            error "unknown option $word"
+        }
+        if {[llength $arguments] == 0} {
+            error "$word needs a value"
+        }
+        set arguments [lassign $arguments value]
+        if {$name in $lists} {
+            dict lappend options $name $value
+        } else {
+            dict set options $name $value
+        }
+    }
+    return [list $options $corners]
+}
+
 # the model library given, or the kit's combined one, as a full path that must exist
 proc spice::model_file {{given ""}} {
     set path $given
