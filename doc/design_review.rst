@@ -251,8 +251,8 @@ reproduced here unless the row names the run that reproduced it.
        table against the footer bench.
    * - T1
      - The search for V1 and V2 asked every ordering ratio to be at least 1.3
-       at both corners. At ss_115C_1v60 the load block leaks 683 pA in Active
-       and 591 pA in Snore, a ratio of 1.155, so no pair exists, and the
+       at both corners. At ss_115C_1v60 the load block leaks 682.0 pA in
+       Active and 590.6 pA in Snore, a ratio of 1.155, so no pair exists, and the
        search would return nothing or drop the bound without notice.
      - high
      - The bounds depend on the corner. At tt every ordering ratio must be at
@@ -265,16 +265,18 @@ reproduced here unless the row names the run that reproduced it.
        Unit tests in tests/test_bias_search.tcl hold each bound and the
        order of choice. ``signoff run signoff/deepfooter.toml --only spec``
        passes leak_order and wake_order at both corners with the pair. The
-       figures of the case are from ``tclsh study/probes/mode_leakage.tcl``,
-       with the footer gate held by an ideal source.
+       figures of the case are from ``tclsh study/probes/mode_leakage.tcl -levels
+       study/probes/levels_first_choice.sp``,
+       with the footer gate held by an ideal source at 0 V, 0.15 V, 0.30 V
+       and VDD.
    * - T2
      - The sign-off command lets a failing row stand on three records
        whichever corner failed. With V2 at 0.30 V, Active over Sleep leakage
-       at tt is 1.013 (316 pA against 312 pA), a miss that could then have
+       at tt is 1.013 (315.8 pA against 311.8 pA), a miss that could then have
        stood at a release. Once vgnd_span was excused, a footer whose gate
        never moves would pass vgnd_monotonic with a flat curve. Strict order,
-       which holds at ss (591, 624, 677 and 683 pA with the gate at 0, 0.15
-       and 0.30 V and at VDD), was enforced by nothing.
+       which holds at ss (590.6, 622.7, 675.4 and 682.0 pA with the gate at
+       0, 0.15 and 0.30 V and at VDD), was enforced by nothing.
      - high
      - The span and ratio rows are split into a tt row and an ss row with the
        same limit, and only an ss row may carry records. New rows leak_order
@@ -283,11 +285,12 @@ reproduced here unless the row names the run that reproduced it.
      - The locked rows as ``signoff run`` judges them. vgnd_span passes at tt,
        vgnd_span_ss stands on the pending list (row L7), and vgnd_span_floor,
        leak_order and wake_order pass at both corners. The figures are
-       from ``tclsh study/probes/mode_leakage.tcl``.
+       from ``tclsh study/probes/mode_leakage.tcl -levels
+       study/probes/levels_first_choice.sp``.
    * - T3
      - The records of attempts were to be made from the modes bench before V1
        and V2 were chosen. Every figure moves with them (Sleep leakage at ss
-       is 677 pA with the gate at 0.30 V and 624 pA at 0.15 V), and the
+       is 675.4 pA with the gate at 0.30 V and 622.7 pA at 0.15 V), and the
        sign-off command only checks that three different files exist, so
        stale records would keep rows standing.
      - medium
@@ -303,7 +306,8 @@ reproduced here unless the row names the run that reproduced it.
        that moved by more than 1e-4 of itself, on levels that differ from
        benches/levels.sp, on a record for a tt row and on a bench other than
        modes and vgnd. The figures of the case are from
-       ``tclsh study/probes/mode_leakage.tcl``.
+       ``tclsh study/probes/mode_leakage.tcl -levels
+       study/probes/levels_first_choice.sp``.
    * - L1
      - The tap's implants met the neighbours' at the frame's implant edge, and
        NSDM and PSDM corners of the tap and its neighbours touched at a point
