@@ -16,8 +16,8 @@ each with its severity, its fix or the reason for none, and the test or run
 that covers it. Where the part that carries a fix is not built yet, the last
 column names that part, and the case stands on the pending list. Rows R1 to
 R14 come from the review of the plan, B1 to B3 from its second review, T1 to
-T3 from the review of the revised plan, L1 to L13 from faults of the
-library's own cells and its block flow, and U1 to U6 from the review of the
+T3 from the review of the revised plan, L1 to L18 from faults of the
+library's own cells, its characteriser and its flows, and U1 to U6 from the review of the
 plan of the second release. The review of the plan worked its figures on lumped
 models, not on the library's cells, and a figure of rows R1 to R14 was not
 reproduced here unless the row names the run that reproduced it.
@@ -449,6 +449,73 @@ reproduced here unless the row names the run that reproduced it.
        inserts any. In chain32 it inserts none.
      - Unit test chain32_flow_repair_inserts (an inv_x1 driving forty
        inputs stops the flow); routed check of chain32.
+   * - L14
+     - ``make foot`` with a name of the sweep list and other parameters
+       wrote over the sweep's extracted netlist, characterisation data and
+       log, and the next ``make sweep`` wrote the sweep's Liberty from the
+       wrong footer (leakage with G low 34.4 pW in place of 10.9 pW) while
+       every check of the sweep still passed. A refused or stopped rebuild
+       left old views beside new ones.
+     - high
+     - ``make foot`` builds every view, the extraction, the
+       characterisation and the logs in build/foot/NAME.work and renames it
+       to build/foot/NAME only when the set is whole, removes an earlier
+       build of NAME first, and refuses the names of the sweep list and the
+       library's form foot_xN by one rule in gen/foot_limits.tcl.
+     - tests/test_make_foot.tcl, among them make_foot_sweep_name_refused,
+       make_foot_builds_in_its_own_folder (the sweep's files keep their
+       times and sizes) and make_foot_refused_rebuild_leaves_no_earlier_view.
+   * - L15
+     - The characteriser took each arc's static power from one sample of the
+       supply current 10 ps before the end of each half. The trapezoidal
+       method leaves that current flipping sign from step to step for
+       nanoseconds after an edge (54 nW against a true 6.7 pW in inv_x1), so
+       inv_x1's fall_power at 0.12 ns and 5 fF lay 8 % below a deck at 1 ps,
+       the first row of fall_power was uneven across the loads, and
+       modesel4's select arcs lost up to 57 fJ where a heavy load was still
+       charging.
+     - medium
+     - The energy is the trapezoidal sum of the drawn power, in which the
+       flipping cancels, and the static power comes from operating points of
+       the states on either side of the input's crossing.
+     - energy_inv_x1_by_second_simulation (benches/hand/inv_energy.sp at a
+       1 ps step, within 0.03 fJ), energy_compare_sampled_static_refused,
+       char_arc_static_spans_each_half; arcs check of every cell.
+   * - L16
+     - The footers' Liberty held negative leakage with G high (-0.78 to
+       -18.7 aW), which is round-off of a true zero: the models have no gate
+       current and every junction sits at 0 V.
+     - low
+     - Leakage is resolved to abstol times VPWR, which line 2 of each
+       Liberty file states; a figure within that of zero is written as 0,
+       and one further below zero stops the run.
+     - char_footer_on_leakage_by_second_simulation
+       (benches/hand/footer_on_leakage.sp), char_leakage_resolution_limits,
+       char_footer_negative_leakage_written_as_zero.
+   * - L17
+     - After a change of signoff/sweep.list, ``make sweep`` routed the
+       committed netlist and the configuration ran the committed bench, both
+       of the old list, so the block stopped on an unknown footer and the
+       bench placed none of the new ones. A list whose footers fit in one row
+       then stopped in pdngen, because the met5 straps need 7.8 um of core
+       height.
+     - medium
+     - ``make sweep`` and ``make check`` use the netlist, bench and
+       configuration generated from the list, and the committed copies are
+       only compared by the rebuilt check. The block flow makes two rows at
+       least.
+     - sweep_changed_list_reaches_block and
+       sweep_changed_list_of_two_rows_reaches_block build a changed list in
+       a copy of the project up to the routed block.
+   * - L18
+     - The level sweep of the bias search ran ngspice without HSPICE
+       compatibility, which the sign-off command sets, so the bias page's
+       figures at ss_115C_1v60 lay 0.1 to 0.5 % above the modes table's.
+     - low
+     - The sweep runs with ``ngbehavior=hsa``; its leakage now equals the
+       modes bench's, and the chosen pair did not move.
+     - ``tclsh study/bias/sweep.tcl`` and ``tclsh study/bias/search.tcl``
+       at both corners (doc/bias.rst).
    * - U1
      - rdff_x1 with RETN wired straight to the slave's gating: CLK rises with
        RETN low, so the slave stays closed and Q keeps 0, then RETN rises
