@@ -716,18 +716,25 @@ proc sheet::read_limits {path} {
     return $rows
 }
 
-# rows of the specification that the open items list, in the limits file's order
+# rows of the specification that the open items list as missed, in the limits file's order; a
+# row of a part that is not built yet says so and is left out
 proc sheet::open_rows {pending limits} {
     variable config
     set rows [read_limits $limits]
     set open [dict create]
     foreach {number line} [content_lines $pending] {
-        if {![regexp {^(\S+)\s+\S} $line -> key]} {
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             error "$pending:$number: '$line' is not a key and its reason"
         }
         set parts [split $key :]
         if {[lindex $parts 0] ne $config || [lindex $parts 1] ne "spec"} {
             continue
+        }
+        if {[string match "not built:*" $reason]} {
+            continue
+        }
+        if {![string match "missed:*" $reason]} {
+            error "$pending:$number: the reason of $key starts with neither 'missed:' nor 'not built:'"
         }
         set row [lindex $parts 2]
         if {[llength $parts] != 3 || ![regexp {^[A-Za-z0-9_]+$} $row]} {

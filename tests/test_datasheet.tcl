@@ -310,6 +310,7 @@ test datasheet_open_items_refused {
         datasheet_pending_unknown_row.txt "*datasheet_pending_unknown_row.txt:2: nokit_row is no row of tests/cases/datasheet_limits.toml*"
         datasheet_pending_wildcard.txt "*datasheet_pending_wildcard.txt:2: deepfooter:spec:ratio_\* names no single row*"
         datasheet_pending_twice.txt "*datasheet_pending_twice.txt:3: span_ss is listed twice*"
+        datasheet_pending_other_reason.txt "*datasheet_pending_other_reason.txt:4: the reason of deepfooter:spec:ratio_both starts with neither 'missed:' nor 'not built:'*"
     } {
         set options [concat $libraries [string map [list datasheet_pending.txt $file] $::datasheet_stubs]]
         datasheet_fails build/tests/datasheet/pending $options foot_x4 $pattern
