@@ -117,7 +117,7 @@ test attempts_figure_just_past_the_tolerance {
 test attempts_levels_set_twice {
     set records::levels tests/cases/attempt_levels_twice.sp
     try {
-        refuses "*v2_level is set 2 times where exactly one is needed*" {records::levels}
+        refuses "*sets v2_level 2 times where exactly one is needed*" {records::levels}
     } finally {
         set records::levels benches/levels.sp
     }

@@ -56,16 +56,7 @@ proc records::parse {path} {
 # V1 and V2 as every bench takes them
 proc records::levels {} {
     variable levels
-    set text [spice::read_text $levels]
-    set found {}
-    foreach name {v1_level v2_level} {
-        set matches [regexp -all -inline -nocase "\\m$name\\s*=\\s*(\[-+.0-9eE\]+)" $text]
-        if {[llength $matches] != 2} {
-            error "$levels: $name is set [expr {[llength $matches] / 2}] times where exactly one is needed"
-        }
-        lappend found [lindex $matches 1]
-    }
-    return $found
+    return [spice::levels $levels]
 }
 
 # bench, figure, min and corners of one row of the locked limits

@@ -281,15 +281,7 @@ proc constants::main {arguments} {
         error "name exactly one corner"
     }
     set corner [lindex $corners 0]
-    if {$models eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "PDK_ROOT is not set"
-        }
-        set models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-    }
-    if {![file isfile $models]} {
-        error "no model file $models"
-    }
+    set models [spice::model_file $models]
     if {$folder eq ""} {
         set folder build/study/constants/$corner
     }

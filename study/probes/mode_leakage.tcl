@@ -20,28 +20,6 @@ namespace eval probe {
     variable threshold 0.01
 }
 
-# V1 and V2 as every bench takes them, each set once and V1 below V2
-proc probe::levels {path} {
-    set text [spice::read_text $path]
-    set found {}
-    foreach name {v1_level v2_level} {
-        set matches [regexp -all -inline -nocase "\\m$name\\s*=\\s*(\\S+)" $text]
-        if {[llength $matches] != 2} {
-            error "$path sets $name [expr {[llength $matches] / 2}] times where exactly one is needed"
-        }
-        set value [lindex $matches 1]
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-            error "$name in $path is '$value', not a number"
-        }
-        lappend found [expr {double($value)}]
-    }
-    lassign $found v1 v2
-    if {!(0 < $v1 && $v1 < $v2)} {
-        error "$path sets V1 to $v1 V and V2 to $v2 V, where 0 < V1 < V2 is needed"
-    }
-    return $found
-}
-
 proc probe::deck {corner models netlists levels} {
     variable modes
     variable edge
@@ -146,7 +124,7 @@ proc probe::main {arguments} {
     }
     set netlists [lmap netlist $netlists {file normalize $netlist}]
     set models [spice::model_file [dict get $options models]]
-    set levels [levels [dict get $options levels]]
+    set levels [spice::levels [dict get $options levels]]
 
     set lines {}
     foreach corner $corners {

@@ -62,16 +62,7 @@ proc probe {arguments} {
     if {[llength $corners] == 0} {
         set corners {tt_085C_1v80 ss_085C_1v60 ss_115C_1v60}
     }
-    if {$models eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "PDK_ROOT is not set"
-        }
-        set models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-    }
-    if {![file isfile $models]} {
-        error "no model file $models"
-    }
-    set models [file normalize $models]
+    set models [spice::model_file $models]
     file mkdir $folder
 
     foreach pullup {pfet_01v8_hvt pfet_01v8} {

@@ -189,6 +189,28 @@ proc spice::command_line {arguments defaults {lists {}}} {
     return [list $options $corners]
 }
 
+# V1 and V2 as every bench takes them, each set once and V1 below V2
+proc spice::levels {path} {
+    set text [read_text $path]
+    set found {}
+    foreach name {v1_level v2_level} {
+        set matches [regexp -all -inline -nocase "\\m$name\\s*=\\s*(\\S+)" $text]
+        if {[llength $matches] != 2} {
+            error "$path sets $name [expr {[llength $matches] / 2}] times where exactly one is needed"
+        }
+        set value [lindex $matches 1]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "$name in $path is '$value', not a number"
+        }
+        lappend found [expr {double($value)}]
+    }
+    lassign $found v1 v2
+    if {!(0 < $v1 && $v1 < $v2)} {
+        error "$path sets V1 to $v1 V and V2 to $v2 V, where 0 < V1 < V2 is needed"
+    }
+    return $found
+}
+
 # the model library given, or the kit's combined one, as a full path that must exist
 proc spice::model_file {{given ""}} {
     set path $given
