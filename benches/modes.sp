@@ -31,6 +31,8 @@ let wake_ns = vector(4) * 0
 let wake_from_v = vector(4) * 0
 let energy_fj = vector(4) * 0
 let charge_fc = vector(4) * 0
+let wake_select_ns = vector(4) * 0
+let awake_select = vector(4) * 0
 
 op
 let supply = v(vdd_select)
@@ -64,6 +66,28 @@ foreach code 0 1 2
   alter @vsel0[pulse] = [ $&s0_level $supply 0.1n 20p 20p 1 2 ]
   tran 1p 2n 0 1p
   meas tran vg_cross_s when v(vg)=$half rise=1
+
+  * the same wake-up from the edge of the select that moves (both leave Snore), to VVSS below 10 mV
+  * for good; a VVSS that ends above 10 mV leaves the time unset
+  let select_s = 0
+  if $code lt 2
+    meas tran s1_cross_s when v(s1)=$half rise=1
+    let select_s = s1_cross_s
+  end
+  if $code ne 1
+    meas tran s0_cross_s when v(s0)=$half rise=1
+    let select_s = (s0_cross_s gt select_s) * s0_cross_s + (s0_cross_s le select_s) * select_s
+  end
+  meas tran vvss_select_v find v(vvss) at=$&select_s
+  let vvss_end = v(vvss)[length(v(vvss)) - 1]
+  if vvss_select_v lt 0.01
+    let awake_select[$code] = 1
+  end
+  if vvss_select_v ge 0.01 and vvss_end lt 0.01
+    meas tran settled_s when v(vvss)=0.01 fall=last
+    let wake_select_ns[$code] = (settled_s - select_s) * 1e9
+    let awake_select[$code] = 1
+  end
   meas tran vvss_cross_v find v(vvss) at=$&vg_cross_s
   let wake_from_v[$code] = vvss_cross_v
   if vvss_cross_v ge 0.01
@@ -148,6 +172,18 @@ if wake_ns[2] ne 0
 end
 let value = wake_ns[2]
 echo "wake_sleep_ns = $&value"
+
+* wake-up from the select edge, printed only when every mode settles below 10 mV
+if awake_select[0] and awake_select[1] and awake_select[2]
+  let value = wake_select_ns[0]
+  echo "snore_wake_select_ns = $&value"
+  let value = wake_select_ns[1]
+  echo "dream_wake_select_ns = $&value"
+  let value = wake_select_ns[2]
+  echo "sleep_wake_select_ns = $&value"
+  let value = (wake_select_ns[0] le wake_select_ns[1]) + (wake_select_ns[1] le wake_select_ns[2])
+  echo "wake_select_inversions = $&value"
+end
 
 * order of neighbouring modes
 let value = (leak_pa[0] ge leak_pa[1]) + (leak_pa[1] ge leak_pa[2]) + (leak_pa[2] ge leak_pa[3])

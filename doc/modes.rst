@@ -91,6 +91,13 @@ and is left out, because it stands in its Liberty arc.
      - neighbouring pairs of modes whose leakage does not strictly rise
    * - wake_inversions
      - pairs Snore and Dream, Dream and Sleep, whose wake-up time does not strictly fall
+   * - MODE_wake_select_ns
+     - wake-up time from the select that moves (S1 and S0 both leave Snore) at VDD/2 to VVSS
+       below 10 mV for good, printed for Snore, Dream and Sleep only when VVSS ends below
+       10 mV in all three
+   * - wake_select_inversions
+     - pairs Snore and Dream, Dream and Sleep, whose wake-up time from the select edge does not
+       strictly fall
    * - gmin_shift_mv
      - largest change of steady VVSS over the four modes when the steady states are solved
        again with gmin cut tenfold
@@ -148,6 +155,10 @@ modes bench read whole, so both benches compute every figure from one file.
      - both
    * - wake_order
      - modes.wake_inversions
+     - max 0
+     - both
+   * - wake_order_select
+     - modes.wake_select_inversions
      - max 0
      - both
    * - modes_gmin

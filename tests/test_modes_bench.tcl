@@ -7,6 +7,7 @@ set modes_stub_defaults {
     stub_leak_00 100 stub_leak_01 160 stub_leak_10 250 stub_leak_11 400
     stub_vvss_00 0.6 stub_vvss_01 0.2 stub_vvss_10 0.05
     stub_hold_ohm 1e9 stub_on_ohm 1000 stub_load_f 2.6e-15
+    stub_s1_ohm 1 stub_s0_ohm 1 stub_bump_a 0
 }
 
 proc modes_stub_deck {settings {bench benches/modes.sp} {stub tests/cases/modes_stub.sp}} {
@@ -321,6 +322,130 @@ test spacing_bench_on_stub {
     near_figure $f gap_spread_pct [modes_gap_spread [modes_column $hand wake_ns] [modes_column $hand leak_pa]] 0.2
 }
 
+# wake-up from the select edge
+
+# time from a select pin's crossing of VDD/2 to the crossing of the stub's delayed select, whose
+# RC of ohm times 100 fF follows the bench's ramp of 20 ps
+proc modes_late_ns {ohm} {
+    set ramp 20e-12
+    set tau [expr {$ohm * 100e-15}]
+    set at_ramp_end [expr {1 - $tau / $ramp * (1 - exp(-$ramp / $tau))}]
+    if {$at_ramp_end <= 0.5} {
+        set crossing [expr {$ramp + $tau * log((1 - $at_ramp_end) / 0.5)}]
+    } else {
+        set low 0.0
+        set high $ramp
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($low + $high) / 2}]
+            if {($middle - $tau * (1 - exp(-$middle / $tau))) / $ramp < 0.5} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set crossing $low
+    }
+    return [expr {($crossing - $ramp / 2) * 1e9}]
+}
+
+# the stub's wake-up from the select edge: the later delayed select, VG's RC of 10 ps from its
+# level at that moment through VDD/2, then the window of modes_by_hand
+proc modes_select_by_hand {settings} {
+    set stub [dict merge $::modes_stub_defaults $settings]
+    set hand [modes_by_hand $settings]
+    set levels [modes_levels]
+    set tau_ns 0.01
+    set s1 [modes_late_ns [dict get $stub stub_s1_ohm]]
+    set s0 [modes_late_ns [dict get $stub stub_s0_ohm]]
+    set times {}
+    foreach mode {snore dream sleep} code {00 01 10} {
+        set from [dict get $levels $code]
+        set late [expr {$code eq "01" ? $s1 : ($code eq "10" ? $s0 : max($s1, $s0))}]
+        if {$code eq "00" && $s1 != $s0} {
+            # VG heads for V2 or V1 while the earlier select alone has crossed
+            set first [expr {$s1 < $s0 ? [dict get $levels 10] : [dict get $levels 01]}]
+            set from [expr {$first * (1 - exp(-abs($s1 - $s0) / $tau_ns))}]
+        }
+        set rise [expr {$tau_ns * log((1.8 - $from) / 0.9)}]
+        lappend times [expr {$late + $rise + [dict get $hand ${mode}_wake_ns]}]
+    }
+    lassign $times snore dream sleep
+    return [dict create snore_wake_select_ns $snore dream_wake_select_ns $dream sleep_wake_select_ns $sleep \
+        wake_select_inversions [expr {($snore <= $dream) + ($dream <= $sleep)}]]
+}
+
+proc modes_select_check {name settings} {
+    set f [spice::figures [modes_stub_run $name $settings] $::modes_all]
+    set hand [modes_select_by_hand $settings]
+    foreach mode {snore dream sleep} {
+        near_figure $f ${mode}_wake_select_ns [dict get $hand ${mode}_wake_select_ns] 2e-3
+    }
+    if {[dict get $f wake_select_inversions] != [dict get $hand wake_select_inversions]} {
+        error "$name: [dict get $f wake_select_inversions] inversions from the select edge,\
+            expected [dict get $hand wake_select_inversions]"
+    }
+    return $f
+}
+
+# S0 slower than S1 by more than Dream's window exceeds Sleep's, then the other way round; the
+# window itself keeps its order in both
+test modes_wake_select_by_hand {
+    foreach {name s1 s0 count} {modes_select_s0_late 200 6000 1 modes_select_s1_late 6000 200 0} {
+        set f [modes_select_check $name [list stub_s1_ohm $s1 stub_s0_ohm $s0]]
+        equal $count [dict get $f wake_select_inversions]
+        equal 0 [dict get $f wake_inversions]
+    }
+}
+
+# S0's RC that brings Sleep within 4 ps of Dream, above and below
+proc modes_s0_ohm_for {target_ns} {
+    set low 1.0
+    set high 20000.0
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set sleep [dict get [modes_select_by_hand [list stub_s1_ohm 200 stub_s0_ohm $middle]] sleep_wake_select_ns]
+        if {$sleep < $target_ns} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+test modes_wake_select_just_past_the_limit {
+    set dream [dict get [modes_select_by_hand {stub_s1_ohm 200}] dream_wake_select_ns]
+    foreach {name offset count} {modes_select_sleep_later 0.004 1 modes_select_sleep_sooner -0.004 0} {
+        set settings [list stub_s1_ohm 200 stub_s0_ohm [modes_s0_ohm_for [expr {$dream + $offset}]]]
+        set f [modes_select_check $name $settings]
+        equal $count [dict get $f wake_select_inversions]
+    }
+}
+
+# Snore no later than Dream from the select edge counts, while Dream against Sleep holds
+test modes_wake_select_snore_inversion {
+    set f [modes_select_check modes_select_snore_early {stub_vvss_00 0.2 stub_vvss_01 0.6}]
+    equal 1 [dict get $f wake_select_inversions]
+}
+
+# a current pulse on VVSS at 1.5 ns lifts it above 10 mV after it first fell, so the wake-up
+# from the select edge ends after the pulse while the window keeps its first fall
+test modes_wake_select_for_good {
+    set f [spice::figures [modes_stub_run modes_select_bump {stub_bump_a 40e-6}] $::modes_all]
+    set hand [modes_by_hand {}]
+    foreach mode {snore dream sleep} {
+        if {[dict get $f ${mode}_wake_select_ns] < 1.5} {
+            error "$mode woke at [dict get $f ${mode}_wake_select_ns] ns from the select edge, before the pulse"
+        }
+        near_figure $f ${mode}_wake_ns [dict get $hand ${mode}_wake_ns] 1e-3
+    }
+}
+
+# a footer too weak to bring VVSS below 10 mV within the run voids it
+test modes_wake_select_never_awake {
+    refuses "*rror*" {modes_stub_run modes_select_asleep {stub_on_ohm 1e6}}
+}
+
 # missing cells and figures
 
 proc modes_stub_without {cell} {
@@ -349,7 +474,8 @@ test modes_missing_cell {
 test modes_figures_missing_or_garbled {
     set output [modes_stub_run modes_output {offset_01 1e-3}]
     spice::figures $output $::modes_all
-    foreach name {vg_error_11_mv leak_dream_over_snore snore_wake_ns gmin_shift_mv gap_spread_pct} {
+    foreach name {vg_error_11_mv leak_dream_over_snore snore_wake_ns gmin_shift_mv gap_spread_pct
+        sleep_wake_select_ns wake_select_inversions} {
         set kept [join [lsearch -all -inline -not -regexp [split $output "\n"] "^\\s*$name\\s*="] "\n"]
         refuses "*figure $name not printed*" {spice::figures $kept $::modes_all}
         foreach value {nan(0x1) nan 1.0mV {}} {

@@ -7,4 +7,5 @@ set modes_ratios {leak_dream_over_snore leak_sleep_over_dream leak_active_over_s
     wake_snore_over_dream wake_dream_over_sleep}
 set modes_all [concat $modes_figures $modes_ratios \
     {wake_sleep_ns leak_inversions wake_inversions gmin_shift_mv gap_spread_pct} \
+    {snore_wake_select_ns dream_wake_select_ns sleep_wake_select_ns wake_select_inversions} \
     [concat {*}[lmap mode $modes_names {lmap figure $modes_mode_figures {string cat $mode _ $figure}}]]]
