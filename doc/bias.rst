@@ -25,8 +25,8 @@ mode as the modes bench does:
 Dream is measured on code 01 and Sleep on code 10 at every level, because Sleep wakes through
 another path of modesel4. Both bias inputs are held at the level, and at 0 V for Snore and
 Active, which are measured once. The level of an input that is not selected moves the steady
-figures by less than 0.01 %, but it moves the wake-ups by up to 0.03 %, because the nodes ML
-and MH swing to V1 and from V2 as S0 rises (see `Chosen pair`_). Any ngspice error, failed
+figures by less than 0.01 %, but it moves the wake-ups by up to 0.05 %, because the node MH
+swings from V1 and the node ML to V2 as S1 rises (see `Chosen pair`_). Any ngspice error, failed
 measurement, missing figure, or gate level more than 5 mV away from the selected one stops the
 sweep.
 
@@ -56,8 +56,8 @@ and counts as 0 in the smallest ratio at ss.
 Chosen pair
 -----------
 
-V1 is 96 mV and V2 is 159 mV. Of the 7381 pairs on the grid, 265 are feasible and 14 of these
-are within 25 %. The pair's gap_spread_pct at tt is 24.2 %, and its smallest ratio at ss is
+V1 is 96 mV and V2 is 159 mV. Of the 7381 pairs on the grid, 281 are feasible and 15 of these
+are within 25 %. The pair's gap_spread_pct at tt is 23.5 %, and its smallest ratio at ss is
 leak_dream_over_snore.
 
 .. list-table::
@@ -80,17 +80,17 @@ leak_dream_over_snore.
    * - Dream
      - 142.7
      - 206.3
-     - 225.2
+     - 225.7
      - 602.9
      - 51.4
-     - 220.0
+     - 220.9
    * - Sleep
      - 242.3
      - 51.5
-     - 156.6
+     - 156.2
      - 626.9
      - 32.3
-     - 193.1
+     - 191.9
    * - Active
      - 315.8
      - 0.0
@@ -115,24 +115,24 @@ leak_dream_over_snore.
      - 1.303
      - 1.088
    * - wake_snore_over_dream
-     - 1.330
-     - 1.065
+     - 1.328
+     - 1.061
    * - wake_dream_over_sleep
-     - 1.439
-     - 1.139
+     - 1.445
+     - 1.151
 
 The leakage and steady VVSS of the table are those of the modes bench (page Sleep modes,
 section Figures at the chosen levels), and its wake-up times differ from the bench's by up to
-0.03 % through the levels of the inputs that are not selected. With V1 and V2 at 0 V, the modes
-bench wakes from Snore at ss_115C_1v60 in 0.234259 ns, the sweep's figure, against 0.234313 ns
+0.05 % through the levels of the inputs that are not selected. With V1 and V2 at 0 V, the modes
+bench wakes from Snore at ss_115C_1v60 in 0.234259 ns, the sweep's figure, against 0.234381 ns
 at the chosen levels (``signoff sim signoff/deepfooter.toml modes --corner ss_115C_1v60 --at
-v1_level=0 --at v2_level=0``). With V1 at 159 mV, it wakes from Sleep in 0.156558 ns at
-tt_085C_1v80 and 0.193139 ns at ss_115C_1v60, the sweep's figures, against 0.156511 ns and
-0.193045 ns at 96 mV (``signoff sim signoff/deepfooter.toml modes --corner CORNER``, with and
-without ``--at v1_level=0.159``). The change in Sleep's wake-up puts the search's
-gap_spread_pct at 24.2 % against the bench's 24.13 %, and its wake_dream_over_sleep at ss at
-1.139 against the bench's 1.140. The rows even_spacing and wake_dream_sleep_ss are judged on
-the bench's figures.
+v1_level=0 --at v2_level=0``). With V2 at 96 mV, it wakes from Dream in 0.225659 ns at
+tt_085C_1v80 and 0.220871 ns at ss_115C_1v60, the sweep's figures, against 0.225683 ns and
+0.220937 ns at 159 mV (``signoff sim signoff/deepfooter.toml modes --corner CORNER``, with and
+without ``--at v2_level=0.096``). Sleep's wake-up equals the bench's to the six digits printed,
+because V1 reaches no node that moves when Sleep is left. The search's gap_spread_pct (23.5 %)
+and wake_dream_over_sleep at ss (1.151) agree with the bench's to the digits shown. The rows
+even_spacing and wake_dream_sleep_ss are judged on the bench's figures.
 
 The pair sits on two bounds. V2 is the highest level at which Active leaks at least 1.3 times
 as much as Sleep at tt, and V1 is the highest level at that V2 whose spacing stays within
@@ -148,8 +148,8 @@ Running the search
 ------------------
 
 The sweep needs the extracted netlists, and runs one ngspice process with one thread for each
-corner. The two corners took 1857 s (tt_085C_1v80) and 1845 s (ss_115C_1v60) side by side on a
-shared machine. ::
+corner. The two corners took 538 s (tt_085C_1v80) and 570 s (ss_115C_1v60) side by side on a
+machine of eight cores that other jobs shared. ::
 
     make -j2 cells
     signoff extract signoff/deepfooter.toml inv_x1 foot_x4 modesel4

@@ -205,15 +205,15 @@ Figures
    * - fill cells
      - 271
    * - signal wire length
-     - 234.1 um
+     - 238.4 um
    * - TritonRoute violations after the last iteration
-     - 0 (4 in the first)
+     - 0 (11 in the first)
    * - flow time, OpenROAD alone
-     - 3.6 s
+     - 5.4 s
    * - ``make block`` after a change of the flow, flow and GDS merge
-     - 4.3 s
+     - 6.0 s
    * - routed check, ``signoff run signoff/deepfooter.toml --only routed``
-     - 7 s
+     - 6 s
 
 The areas, counts, wire length and violation count are printed by
 ``openroad -no_init -python -exit blocks/chain32/report.py`` from

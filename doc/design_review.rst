@@ -16,7 +16,7 @@ each with its severity, its fix or the reason for none, and the test or run
 that covers it. Where the part that carries a fix is not built yet, the last
 column names that part, and the case stands on the pending list. Rows R1 to
 R14 come from the review of the plan, B1 to B3 from its second review, T1 to
-T3 from the review of the revised plan, L1 to L18 from faults of the
+T3 from the review of the revised plan, L1 to L19 from faults of the
 library's own cells, its characteriser and its flows, and U1 to U6 from the review of the
 plan of the second release. The review of the plan worked its figures on lumped
 models, not on the library's cells, and a figure of rows R1 to R14 was not
@@ -516,6 +516,12 @@ reproduced here unless the row names the run that reproduced it.
        modes bench's, and the chosen pair did not move.
      - ``tclsh study/bias/sweep.tcl`` and ``tclsh study/bias/search.tcl``
        at both corners (doc/bias.rst).
+   * - L19
+     - Leaving Sleep moved S0 through the select inverter and MH's pull-up,
+       so Sleep woke later than Dream from the select edge at both corners.
+     - high
+     - S0 drives the output gates and S1 the inner ones.
+     - Spec row wake_order_select.
    * - U1
      - rdff_x1 with RETN wired straight to the slave's gating: CLK rises with
        RETN low, so the slave stays closed and Q keeps 0, then RETN rises

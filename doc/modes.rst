@@ -181,7 +181,7 @@ latch bench (see `State retention`_).
 .. include:: modes_table.rst
 
 With these levels, ``signoff run signoff/deepfooter.toml --only spec`` passes every mode row at
-tt_085C_1v80, even_spacing included (24.1 % against 25 %), and mode_error, wake_dream_sleep_ss,
+tt_085C_1v80, even_spacing included (23.5 % against 25 %), and mode_error, wake_dream_sleep_ss,
 wake_sleep, leak_order, wake_order and modes_gmin at ss_115C_1v60. It misses
 leak_dream_snore_ss, leak_sleep_dream_ss, leak_active_sleep_ss and wake_snore_dream_ss at
 ss_115C_1v60. There the junctions of the gated NMOS to the grounded substrate carry current
@@ -196,7 +196,7 @@ against 33 pA at tt_085C_1v80. Each of these rows stands on three attempts (see 
 slow corner`_).
 
 The pair lies on two of the search's bounds, so its margins are thin. Active over Sleep
-leakage at tt is 1.303 against the search's 1.3, and the gap spread is 24.1 % against the
+leakage at tt is 1.303 against the search's 1.3, and the gap spread is 23.5 % against the
 row's 25 %.
 
 Each wake-up here includes the rise of VG through modesel4. The footer datasheets take their
@@ -208,6 +208,14 @@ foot_x4 twice, once with the gate stepped in 20 ps and once driven by modesel4, 
 0.234 ns and 0.300 ns at tt_085C_1v80 and 0.151 ns and 0.234 ns at ss_115C_1v60. Through
 modesel4, VG takes 174.1 ps at tt_085C_1v80 and 215.2 ps at ss_115C_1v60 from 50 to 90 % of
 VDD, so the footer is still turning on for much of the window.
+
+Timed from the select edge, Snore, Dream and Sleep wake in 0.468, 0.390 and 0.233 ns at
+tt_085C_1v80 and in 0.488, 0.467 and 0.306 ns at ss_115C_1v60 (table above). Leaving Sleep
+moves S0 alone, which switches VG at the output gates of modesel4, while leaving Dream or Snore
+waits for the S1 inverter (modesel4 datasheet, section Circuit). With S1 and S0 through
+aobuf_x4, as chain32 buffers them, and timed from the buffers' inputs, ``tclsh
+study/probes/select_buffered.tcl`` gives 0.556, 0.478 and 0.324 ns at tt_085C_1v80 and 0.618,
+0.598 and 0.442 ns at ss_115C_1v60, in the same order.
 
 Attempts at the slow corner
 ---------------------------

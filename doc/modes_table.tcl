@@ -26,6 +26,10 @@ set rows {
     wake_sleep_ns "wake-up from Sleep (ns)" %.3f
     leak_inversions "leakage inversions" %.0f
     wake_inversions "wake-up inversions" %.0f
+    snore_wake_select_ns "wake-up from the select edge, Snore (ns)" %.3f
+    dream_wake_select_ns "wake-up from the select edge, Dream (ns)" %.3f
+    sleep_wake_select_ns "wake-up from the select edge, Sleep (ns)" %.3f
+    wake_select_inversions "wake-up inversions from the select edge" %.0f
     gmin_shift_mv "gmin shift (mV)" %.4f
     gap_spread_pct "gap spread (%)" %.0f
 }

@@ -446,6 +446,78 @@ test modes_wake_select_never_awake {
     refuses "*rror*" {modes_stub_run modes_select_asleep {stub_on_ohm 1e6}}
 }
 
+# the buffered select probe (study/probes/select_buffered.tcl) on the stubs
+
+proc buffered_probe {name settings args} {
+    set folder build/tests/$name
+    file mkdir $folder
+    set line ".param"
+    dict for {key value} [dict merge $::modes_stub_defaults {stub_buffer_ohm 1} $settings] {
+        append line " $key=$value"
+    }
+    set f [open $folder/cells.sp w]
+    puts $f [join [list "* stubs of $name" $line ".include [file normalize tests/cases/modes_stub.sp]" \
+        ".include [file normalize tests/cases/aobuf_stub.sp]"] "\n"]
+    close $f
+    return [exec tclsh study/probes/select_buffered.tcl -netlist $folder/cells.sp \
+        -models tests/cases/bias_stub_models.spice -folder $folder {*}$args tt_085C_1v80 2>@1]
+}
+
+proc buffered_figures {output} {
+    if {![regexp {Snore (\S+) ns, Dream (\S+) ns, Sleep (\S+) ns, (\d+) inversions} $output -> snore dream sleep count]} {
+        error "no figures in '$output'"
+    }
+    return [dict create snore_wake_select_ns $snore dream_wake_select_ns $dream sleep_wake_select_ns $sleep \
+        wake_select_inversions $count]
+}
+
+# a buffer of 1 ohm into 100 fF gives the bench's own figures, here with S0 late
+test select_buffered_against_the_bench {
+    set settings {stub_s0_ohm 6000}
+    set bench [spice::figures [modes_stub_run buffered_bench $settings] $::modes_all]
+    set probe [buffered_figures [buffered_probe buffered_wire $settings]]
+    foreach mode {snore dream sleep} {
+        near [dict get $bench ${mode}_wake_select_ns] [dict get $probe ${mode}_wake_select_ns] 1e-3
+    }
+    equal 1 [dict get $probe wake_select_inversions]
+}
+
+# 300 ohm into the buffer's 100 fF and the stub selector's 100 fF delays both selects as 600 ohm
+# into 100 fF would
+test select_buffered_by_hand {
+    set probe [buffered_figures [buffered_probe buffered_rc {stub_buffer_ohm 300}]]
+    set hand [modes_select_by_hand {stub_s1_ohm 600 stub_s0_ohm 600}]
+    foreach mode {snore dream sleep} {
+        near [dict get $hand ${mode}_wake_select_ns] [dict get $probe ${mode}_wake_select_ns] 2e-3
+    }
+    equal 0 [dict get $probe wake_select_inversions]
+}
+
+test select_buffered_refusals {
+    set folder build/tests/buffered_bench_copy
+    file mkdir $folder
+    set text [spice::read_text benches/modes.sp]
+    foreach {name edit} {no_select {xselect s1 s0 {xselect s0 s1}} two_selects {xselect {xselect}}} {
+        set bench $folder/$name.sp
+        set f [open $bench w]
+        if {$name eq "no_select"} {
+            puts -nonewline $f [string map [list [lindex $edit 0] [lindex $edit 1]] $text]
+        } else {
+            puts -nonewline $f [regsub -line {^(xselect .*)$} $text "\\1\n\\1"]
+        }
+        close $f
+        foreach path {levels.sp load.sp} {
+            file copy -force benches/$path $folder/$path
+        }
+        set count [expr {$name eq "no_select" ? 0 : 2}]
+        refuses "*holds $count lines*" {buffered_probe buffered_$name {} -bench $bench}
+    }
+    refuses "*no netlist build/tests/no_such_cells.sp*" {
+        exec tclsh study/probes/select_buffered.tcl -netlist build/tests/no_such_cells.sp tt_085C_1v80
+    }
+    refuses "*rror*" {buffered_probe buffered_asleep {stub_on_ohm 1e6}}
+}
+
 # missing cells and figures
 
 proc modes_stub_without {cell} {

@@ -9,9 +9,9 @@ module modesel4 (S1, S0, V1, V2, VG);
   assign VG = (S1&S0)|(S1&~S0&V2)|(~S1&S0&V1);
   specify
     // cell_rise and cell_fall at the third input transition and the third load
-    (S1 => VG) = (0.221053, 0.203687);
-    (S0 => VG) = (0.320947, 0.323104);
-    (V1 => VG) = (0.187352, 0.162897);
-    (V2 => VG) = (0.186232, 0.16548);
+    (S1 => VG) = (0.320947, 0.323104);
+    (S0 => VG) = (0.221053, 0.203687);
+    (V1 => VG) = (0.186232, 0.16548);
+    (V2 => VG) = (0.187352, 0.162897);
   endspecify
 endmodule

@@ -1,18 +1,20 @@
 # modesel4: always-on selector of the footer gate level
-#   VG = S1 ? (S0 ? VDD : V2) : (S0 ? V1 : 0)
-# two inverters make S0B and S1B; ML = S0 ? V1 : 0 and MH = S0 ? VDD : V2 come from a
-# transmission gate and one rail device each, and a pair of transmission gates picks ML or MH
+#   VG = S0 ? (S1 ? VDD : V1) : (S1 ? V2 : 0)
+# two inverters make S1B and S0B; ML = S1 ? V2 : 0 and MH = S1 ? VDD : V1 come from a
+# transmission gate and one rail device each, and a pair of transmission gates picks ML or MH.
+# S0 drives the output gates, so that leaving Sleep (10 to 11) switches VG from ML to MH, which
+# already sits at VDD, while leaving Dream or Snore waits for MH to rise.
 
 namespace eval cells {
     # gate signal, N width, P width and contact side of each column, left to right
     variable modesel4_columns {
-        {S0  0.65 1.00 left}
-        {S0  1.00 2.00 left}
-        {S0B 1.00 2.00 left}
-        {S0B 1.00 2.00 right}
+        {S1  0.65 1.00 left}
         {S1  1.00 2.00 left}
+        {S1B 1.00 2.00 left}
         {S1B 1.00 2.00 right}
-        {S1  0.65 1.00 right}
+        {S0  1.00 2.00 left}
+        {S0B 1.00 2.00 right}
+        {S0  0.65 1.00 right}
     }
     variable modesel4_pitch 1.00
 }
@@ -40,13 +42,13 @@ proc cells::modesel4 {params} {
     }
 
     # columns of each device, as in the schematic
-    #   1: N VSS|S0B  P VPWR|S0B    gate S0
-    #   2: N V1|ML    P V2|MH       gate S0
-    #   3: N ML|VSS   P MH|VPWR     gate S0B
-    #   4: N V2|MH    P V1|ML       gate S0B
-    #   5: N MH|VG    P ML|VG       gate S1
-    #   6: N VG|ML    P VG|MH       gate S1B
-    #   7: N S1B|VSS  P S1B|VPWR    gate S1
+    #   1: N VSS|S1B  P VPWR|S1B    gate S1
+    #   2: N V2|ML    P V1|MH       gate S1
+    #   3: N ML|VSS   P MH|VPWR     gate S1B
+    #   4: N V1|MH    P V2|ML       gate S1B
+    #   5: N MH|VG    P ML|VG       gate S0
+    #   6: N VG|ML    P VG|MH       gate S0B
+    #   7: N S0B|VSS  P S0B|VPWR    gate S0
 
     # rails
     foreach column [list $n_left1 $n_right3 $n_right7] {
@@ -76,48 +78,48 @@ proc cells::modesel4 {params} {
     set ml_low 1.19
     set select 3.10
     set mh_high 3.495
-    set v1_high 3.89
+    set v2_high 3.89
     set ml_high 4.285
-    set v2_high 4.68
+    set v1_high 4.68
 
     set x_ml [expr {($g2 + $g3) / 2.0}]
     set x_mh [expr {($g4 + $g5) / 2.0}]
-    set x_v1 [devices::centre_x $n_left2]
-    set x_v2 [devices::centre_x $n_left4]
+    set x_v2 [devices::centre_x $n_left2]
+    set x_v1 [devices::centre_x $n_left4]
 
-    # S0: both S0 gates on met1 along the contact row
-    set s0_a [devices::centre_x $licon1]
-    set s0_b [devices::centre_x $licon2]
-    route::contact $s0_a $row
-    route::contact $s0_b $row
-    route::hwire $row $s0_a $s0_b
+    # S1: both S1 gates on met1 along the contact row
+    set s1_a [devices::centre_x $licon1]
+    set s1_b [devices::centre_x $licon2]
+    route::contact $s1_a $row
+    route::contact $s1_b $row
+    route::hwire $row $s1_a $s1_b
 
-    # S0B: inverter output up to the select track, down to both S0B gates
-    set s0b_out [devices::centre_x $n_right1]
-    route::contact $s0b_out $select
-    set s0b_a [devices::centre_x $licon3]
-    set s0b_b [devices::centre_x $licon4]
-    route::hwire $select $s0b_out $s0b_b
-    foreach xg [list $s0b_a $s0b_b] {
+    # S1B: inverter output up to the select track, down to both S1B gates
+    set s1b_out [devices::centre_x $n_right1]
+    route::contact $s1b_out $select
+    set s1b_a [devices::centre_x $licon3]
+    set s1b_b [devices::centre_x $licon4]
+    route::hwire $select $s1b_out $s1b_b
+    foreach xg [list $s1b_a $s1b_b] {
         route::contact $xg $row
         route::vwire $xg $row $select
     }
 
-    # S1: both S1 gates over the select track
-    set s1_a [devices::centre_x $licon5]
-    set s1_b [expr {[lindex $licon7 2] + 0.055}]
-    route::hwire $select $s1_a $s1_b
-    foreach xg [list $s1_a $s1_b] {
+    # S0: both S0 gates over the select track
+    set s0_a [devices::centre_x $licon5]
+    set s0_b [expr {[lindex $licon7 2] + 0.055}]
+    route::hwire $select $s0_a $s0_b
+    foreach xg [list $s0_a $s0_b] {
         route::contact $xg $row
         route::vwire $xg $row $select
     }
 
-    # S1B: inverter output to the S1B gate along the contact row
-    set s1b_out [devices::centre_x $n_left7]
-    set s1b_gate [devices::centre_x $licon6]
-    route::contact $s1b_out $row
-    route::contact $s1b_gate $row
-    route::hwire $row $s1b_gate $s1b_out
+    # S0B: inverter output to the S0B gate along the contact row
+    set s0b_out [devices::centre_x $n_left7]
+    set s0b_gate [devices::centre_x $licon6]
+    route::contact $s0b_out $row
+    route::contact $s0b_gate $row
+    route::hwire $row $s0b_gate $s0b_out
 
     # ML: low side on met1, up to the high side over met2
     route::contact $x_ml $ml_low
@@ -133,26 +135,26 @@ proc cells::modesel4 {params} {
     route::contact [devices::centre_x $p_right6] $mh_high
     route::hwire $mh_high $x_ml [devices::centre_x $p_right6]
 
-    # V1 and V2 cross from one column's NMOS to the other's PMOS
-    route::riser $x_v1 $cross $v1_high
-    route::contact [devices::centre_x $p_left4] $v1_high
-    route::hwire $v1_high $x_v1 [devices::centre_x $p_left4]
+    # V2 and V1 cross from one column's NMOS to the other's PMOS
     route::riser $x_v2 $cross $v2_high
-    route::contact [devices::centre_x $p_left2] $v2_high
-    route::hwire $v2_high [devices::centre_x $p_left2] $x_v2
+    route::contact [devices::centre_x $p_left4] $v2_high
+    route::hwire $v2_high $x_v2 [devices::centre_x $p_left4]
+    route::riser $x_v1 $cross $v1_high
+    route::contact [devices::centre_x $p_left2] $v1_high
+    route::hwire $v1_high [devices::centre_x $p_left2] $x_v1
 
     # pins
     set a1 [expr {[template::pin_track 0] - 0.085}]
     lassign $licon1 cx1 cy1 cx2 cy2
     route::li $a1 $cy1 $cx2 $cy2
-    route::pin S0 locali $a1 $cy1 [expr {$a1 + 0.17}] $cy2 input signal
-    set s1_track [template::pin_track 15]
+    route::pin S1 locali $a1 $cy1 [expr {$a1 + 0.17}] $cy2 input signal
+    set s0_track [template::pin_track 15]
     lassign $licon7 cx1 cy1 cx2 cy2
-    route::li $cx1 $cy1 [expr {$s1_track + 0.085}] $cy2
-    route::pin S1 locali [expr {$s1_track - 0.085}] $cy1 [expr {$s1_track + 0.085}] $cy2 input signal
+    route::li $cx1 $cy1 [expr {$s0_track + 0.085}] $cy2
+    route::pin S0 locali [expr {$s0_track - 0.085}] $cy1 [expr {$s0_track + 0.085}] $cy2 input signal
     set pin_x [template::pin_track 7]
-    li_pin V1 $p_left4 $pin_x input signal
-    li_pin V2 $n_left4 $pin_x input signal
+    li_pin V2 $p_left4 $pin_x input signal
+    li_pin V1 $n_left4 $pin_x input signal
     set vg_track [template::pin_track 11]
     route::pin VG locali [expr {$vg_track - 0.085}] 2.20 [expr {$vg_track + 0.085}] 2.60 output signal
 

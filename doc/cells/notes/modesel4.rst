@@ -36,12 +36,18 @@ buffer reads a level below threshold as 0 and turns Sleep into Snore.
 Circuit
 -------
 
-Two inverters make S0B and S1B. The intermediate node ML is V1 when S0 is high, through a
-transmission gate, and 0 V otherwise, through one NMOS. The node MH is VPWR when S0 is high,
-through one PMOS, and V2 otherwise, through a transmission gate. A pair of transmission
-gates then connects VG to MH when S1 is high and to ML when S1 is low. A level that passes
+Two inverters make S1B and S0B. The intermediate node ML is V2 when S1 is high, through a
+transmission gate, and 0 V otherwise, through one NMOS. The node MH is VPWR when S1 is high,
+through one PMOS, and V1 otherwise, through a transmission gate. A pair of transmission
+gates then connects VG to MH when S0 is high and to ML when S0 is low. A level that passes
 to VG therefore always crosses a full transmission gate, so V1 and V2 reach VG at any value
 between the rails.
+
+S0 drives the output gates, so the two select arcs differ. Leaving Sleep (10 to 11) moves S0
+alone, and VG switches to MH, which already sits at VPWR. Leaving Dream (01 to 11) moves S1,
+and VG follows MH as the S1 inverter turns on its pull-up. The S1 to VG arc is therefore the
+slower one, and the wake-up from the select edge shortens from Snore to Dream to Sleep, as row
+wake_order_select of page Sleep modes requires.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +70,8 @@ Energy of the V1 to VG arc
 The V1 to VG arc shows a negative energy on the rise, because V1's own source charges VG and
 the load, and the nodes that rise with V1 push charge through their capacitance into VPWR,
 which the falling edge draws back. With V1 rising in 0.12 ns into 30 fF at tt_085C_1v80,
-V1's source delivers 86.0 fC, of which the load takes 54.0 fC, VPWR 14.1 fC, VSS 11.0 fC and
-the other pins 6.9 fC, and 14.1 fC into VPWR at 1.8 V is the -25.4 fJ of the table
+V1's source delivers 86.6 fC, of which the load takes 54.0 fC, VPWR 15.5 fC, VSS 10.8 fC and
+the other pins 6.3 fC, and 15.5 fC into VPWR at 1.8 V is the -27.9 fJ of the table
 (``ngspice -b benches/hand/modesel4_v1_edge.sp``). The unit test
 modesel4_v1_edge_by_second_simulation repeats the comparison.
 
@@ -86,7 +92,7 @@ cells.
      - worst error, mV
      - code of the worst error
    * - tt_085C_1v80
-     - 1.9e-5
+     - 1.8e-5
      - 11
    * - ss_115C_1v60
      - 1.2e-4
@@ -94,9 +100,9 @@ cells.
 
 The specification row mode_error allows 5 mV. In Active mode, at tt_085C_1v80, VG hangs
 below VPWR through two pfet_01v8_hvt of W 2.00 in series, each of 2.04 kOhm. The off
-transmission gate from VG to ML leaks 2.87 pA, and the off transmission gate from MH to V2
-leaks 2.15 pA through the first of the two PMOS only. The error is then
-2.87 pA x 4.09 kOhm + 2.15 pA x 2.04 kOhm = 16.1 nV, against 19.0 nV from the bench. The
+transmission gate from VG to ML (at V2) leaks 2.15 pA, and the off transmission gate from MH
+to V1 leaks 2.87 pA through the first of the two PMOS only. The error is then
+2.15 pA x 4.09 kOhm + 2.87 pA x 2.04 kOhm = 14.6 nV, against 18.0 nV from the bench. The
 device figures come from ``ngspice -b benches/hand/modes_active_error.sp``, which leaves out
 junction leakage, and the unit test modes_active_error_by_hand repeats the comparison.
 
@@ -120,7 +126,7 @@ cells.
    * - tt_085C_1v80
      - 0.71
      - 0.34
-     - 0.41
+     - 0.42
    * - ss_115C_1v60
      - 0.99
      - 0.49
