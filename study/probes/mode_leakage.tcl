@@ -109,20 +109,11 @@ proc probe::main {arguments} {
     variable cells
     lassign [spice::command_line $arguments \
         {levels benches/levels.sp netlist {} models "" folder build/probes/mode_leakage} netlist] options corners
-    set netlists [dict get $options netlist]
     set folder [dict get $options folder]
     if {[llength $corners] == 0} {
         set corners {tt_085C_1v80 ss_115C_1v60}
     }
-    if {[llength $netlists] == 0} {
-        set netlists [lmap cell $cells {format build/extracted/%s.spice $cell}]
-    }
-    foreach netlist $netlists {
-        if {![file isfile $netlist]} {
-            error "no netlist $netlist (signoff extract signoff/deepfooter.toml $cells writes them)"
-        }
-    }
-    set netlists [lmap netlist $netlists {file normalize $netlist}]
+    set netlists [spice::cell_netlists [dict get $options netlist] $cells]
     set models [spice::model_file [dict get $options models]]
     set levels [spice::levels [dict get $options levels]]
 

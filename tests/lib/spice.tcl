@@ -226,6 +226,20 @@ proc spice::model_file {{given ""}} {
     return [file normalize $path]
 }
 
+# the netlists given, or else the extracted ones of cells, as full paths that must exist
+proc spice::cell_netlists {given cells} {
+    set netlists $given
+    if {[llength $netlists] == 0} {
+        set netlists [lmap cell $cells {format build/extracted/%s.spice $cell}]
+    }
+    foreach netlist $netlists {
+        if {![file isfile $netlist]} {
+            error "no netlist $netlist (signoff extract signoff/deepfooter.toml $cells writes them)"
+        }
+    }
+    return [lmap netlist $netlists {file normalize $netlist}]
+}
+
 # a deck file of the project, run in a folder of its own
 proc spice::run_file {folder path} {
     set f [open $path r]
