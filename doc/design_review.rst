@@ -138,14 +138,14 @@ reproduced here unless the row names the run that reproduced it.
    * - R9
      - Evenly spaced V1 and V2, with wake-up timed from the select edge, put
        the Active to Sleep leakage ratio of a lumped load at 1.12 at ss
-       against a limit of 1.1, and below it for V2 above 0.2 V. The delay of
-       modesel4, common to every mode, caused it.
+       against a limit of 1.1, and below it for V2 above 0.2 V.
      - medium
      - Wake-up is timed from VG crossing VDD/2. The search for V1 and V2 keeps
        every ordering ratio at 1.3 or more at tt and Sleep's VVSS at least
        three times the 10 mV wake-up threshold (row T1).
      - Spec rows leak_active_sleep and even_spacing and the search's table
-       (doc/bias.rst). With the chosen V1 and V2 of 96 mV and 159 mV,
+       (page Bias levels V1 and V2, section Chosen pair). With the chosen V1
+       and V2 of 96 mV and 159 mV,
        ``signoff run signoff/deepfooter.toml --only spec`` reads Active over
        Sleep leakage of 1.303 at tt, which passes, and 1.088 at ss, which
        stands on the pending list. The provisional 0.30 V had given 1.013 at

@@ -51,8 +51,11 @@ that starts from its mode's steady state, because the select sources hold the mo
 t = 0. S1 and S0 rise to 11 at 0.1 ns with 20 ps edges, and the run lasts 2 ns with a time
 step of at most 1 ps. The footer gate is driven by modesel4 itself, so VG rises at the pace of
 modesel4's pull-up into the footer. The window of a wake-up opens when VG rises through VDD/2
-and closes when VVSS first falls below 10 mV. The delay of modesel4 is the same for every mode
-and is left out, because it stands in its Liberty arc.
+and closes when VVSS first falls below 10 mV. The window leaves out the delay of modesel4,
+which depends on the select that moves (S1 when Dream is left, S0 when Sleep is left) and is
+given by its Liberty arcs. Row wake_order_select times the wake-up from the select edge, and
+the order holds there at both corners, because leaving Sleep only switches the output gates of
+modesel4 (see `Figures at the chosen levels`_).
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +184,9 @@ latch bench (see `State retention`_).
 .. include:: modes_table.rst
 
 With these levels, ``signoff run signoff/deepfooter.toml --only spec`` passes every mode row at
-tt_085C_1v80, even_spacing included (23.5 % against 25 %), and mode_error, wake_dream_sleep_ss,
-wake_sleep, leak_order, wake_order and modes_gmin at ss_115C_1v60. It misses
+tt_085C_1v80, even_spacing and wake_order_select included (23.5 % against 25 %, 0 inversions),
+and mode_error, wake_dream_sleep_ss, wake_sleep, leak_order, wake_order, wake_order_select and
+modes_gmin at ss_115C_1v60. It misses
 leak_dream_snore_ss, leak_sleep_dream_ss, leak_active_sleep_ss and wake_snore_dream_ss at
 ss_115C_1v60. There the junctions of the gated NMOS to the grounded substrate carry current
 around the footer, so Active over Snore leakage is only 1.155 and Snore's VVSS only 63 mV. The
