@@ -53,9 +53,8 @@ step of at most 1 ps. The footer gate is driven by modesel4 itself, so VG rises 
 modesel4's pull-up into the footer. The window of a wake-up opens when VG rises through VDD/2
 and closes when VVSS first falls below 10 mV. The window leaves out the delay of modesel4,
 which depends on the select that moves (S1 when Dream is left, S0 when Sleep is left) and is
-given by its Liberty arcs. Row wake_order_select times the wake-up from the select edge, and
-the order holds there at both corners, because leaving Sleep only switches the output gates of
-modesel4 (see `Figures at the chosen levels`_).
+given by its Liberty arcs. Row wake_order_select times the wake-up from the select edge (see
+`Figures at the chosen levels`_).
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +213,8 @@ modesel4, VG takes 174.1 ps at tt_085C_1v80 and 215.2 ps at ss_115C_1v60 from 50
 VDD, so the footer is still turning on for much of the window.
 
 Timed from the select edge, Snore, Dream and Sleep wake in 0.468, 0.390 and 0.233 ns at
-tt_085C_1v80 and in 0.488, 0.467 and 0.306 ns at ss_115C_1v60 (table above). Leaving Sleep
-moves S0 alone, which switches VG at the output gates of modesel4, while leaving Dream or Snore
-waits for the S1 inverter (modesel4 datasheet, section Circuit). With S1 and S0 through
+tt_085C_1v80 and in 0.488, 0.467 and 0.306 ns at ss_115C_1v60 (table above), an order that
+the decoding of modesel4 sets (modesel4 datasheet, section Circuit). With S1 and S0 through
 aobuf_x4, as chain32 buffers them, and timed from the buffers' inputs, ``tclsh
 study/probes/select_buffered.tcl`` gives 0.556, 0.478 and 0.324 ns at tt_085C_1v80 and 0.618,
 0.598 and 0.442 ns at ss_115C_1v60, in the same order.

@@ -7,7 +7,7 @@ set modes_stub_defaults {
     stub_leak_00 100 stub_leak_01 160 stub_leak_10 250 stub_leak_11 400
     stub_vvss_00 0.6 stub_vvss_01 0.2 stub_vvss_10 0.05
     stub_hold_ohm 1e9 stub_on_ohm 1000 stub_load_f 2.6e-15
-    stub_s1_ohm 1 stub_s0_ohm 1 stub_bump_a 0
+    stub_s1_ohm 1 stub_s0_ohm 1 stub_bump_a 0 stub_bump_at 1.5e-9 stub_bump_width 100e-12
 }
 
 proc modes_stub_deck {settings {bench benches/modes.sp} {stub tests/cases/modes_stub.sp}} {
@@ -244,7 +244,7 @@ test modes_wake_inversions {
 test modes_wake_from_below_the_threshold {
     set output [modes_stub_run modes_wake_9mv {stub_vvss_10 0.009}]
     set f [spice::figures $output [lsearch -all -inline -not -exact $::modes_all wake_dream_over_sleep]]
-    foreach figure {wake_ns wake_energy_fj wake_charge_fc resupply_fj} {
+    foreach figure {wake_ns wake_energy_fj wake_charge_fc resupply_fj wake_select_ns} {
         equal 0 [dict get $f sleep_$figure]
     }
     equal 0 [dict get $f wake_sleep_ns]
@@ -441,6 +441,20 @@ test modes_wake_select_for_good {
     }
 }
 
+# a pulse from 1.9 ns to the end of the run leaves VVSS above 10 mV at 2 ns, after every window
+# has closed, so the bench prints no wake-up from the select edge and keeps the windows
+test modes_wake_select_ends_asleep {
+    set output [modes_stub_run modes_select_ends_high {stub_bump_a 40e-6 stub_bump_at 1.9e-9 stub_bump_width 1e-9}]
+    foreach name {snore_wake_select_ns dream_wake_select_ns sleep_wake_select_ns wake_select_inversions} {
+        modes_absent $output $name
+    }
+    set f [spice::figures $output {snore_wake_ns dream_wake_ns sleep_wake_ns wake_inversions}]
+    set hand [modes_by_hand {}]
+    foreach mode {snore dream sleep} {
+        near_figure $f ${mode}_wake_ns [dict get $hand ${mode}_wake_ns] 1e-3
+    }
+}
+
 # a footer too weak to bring VVSS below 10 mV within the run voids it
 test modes_wake_select_never_awake {
     refuses "*rror*" {modes_stub_run modes_select_asleep {stub_on_ohm 1e6}}
@@ -496,21 +510,17 @@ test select_buffered_by_hand {
 test select_buffered_refusals {
     set folder build/tests/buffered_bench_copy
     file mkdir $folder
+    foreach path {levels.sp load.sp} {
+        file copy -force benches/$path $folder/$path
+    }
     set text [spice::read_text benches/modes.sp]
-    foreach {name edit} {no_select {xselect s1 s0 {xselect s0 s1}} two_selects {xselect {xselect}}} {
-        set bench $folder/$name.sp
-        set f [open $bench w]
-        if {$name eq "no_select"} {
-            puts -nonewline $f [string map [list [lindex $edit 0] [lindex $edit 1]] $text]
-        } else {
-            puts -nonewline $f [regsub -line {^(xselect .*)$} $text "\\1\n\\1"]
-        }
+    foreach {name count changed} [list \
+        no_select 0 [string map {"xselect s1 s0" "xselect s0 s1"} $text] \
+        two_selects 2 [regsub -line {^(xselect .*)$} $text "\\1\n\\1"]] {
+        set f [open $folder/$name.sp w]
+        puts -nonewline $f $changed
         close $f
-        foreach path {levels.sp load.sp} {
-            file copy -force benches/$path $folder/$path
-        }
-        set count [expr {$name eq "no_select" ? 0 : 2}]
-        refuses "*holds $count lines*" {buffered_probe buffered_$name {} -bench $bench}
+        refuses "*holds $count lines*" {buffered_probe buffered_$name {} -bench $folder/$name.sp}
     }
     refuses "*no netlist build/tests/no_such_cells.sp*" {
         exec tclsh study/probes/select_buffered.tcl -netlist build/tests/no_such_cells.sp tt_085C_1v80

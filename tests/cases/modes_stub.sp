@@ -17,8 +17,8 @@ rsupply VPWR VSS 1meg
 * foot_x4: the mode is read from the gate level. Each mode draws stub_leak_00 to stub_leak_11 (pA)
 * from VPWR and holds VVSS at stub_vvss_00 to stub_vvss_10 through stub_hold_ohm. Above half the
 * supply the footer is stub_on_ohm from VVSS to VSS. The diode carries gmin across VVSS, so that
-* VVSS is the held level over 1 + stub_hold_ohm * gmin. A pulse of stub_bump_a at 1.5 ns lifts
-* VVSS in every transient.
+* VVSS is the held level over 1 + stub_hold_ohm * gmin. A pulse of stub_bump_a from
+* stub_bump_at for stub_bump_width lifts VVSS in every transient.
 .model dleak d is=1e-30
 .subckt foot_x4 G VPWR VSS VVSS
 bleak VPWR VSS i = 1e-12 * (v(G) < v1_level / 2 ? stub_leak_00 : (v(G) < (v1_level + v2_level) / 2 ? stub_leak_01
@@ -28,7 +28,7 @@ bhold hold VSS v = v(G) < v1_level / 2 ? stub_vvss_00 : (v(G) < (v1_level + v2_l
 rhold hold VVSS {stub_hold_ohm}
 dgmin VSS VVSS dleak
 bon VVSS VSS i = v(G) > v(VPWR) / 2 ? v(VVSS) / stub_on_ohm : 0
-ibump VSS VVSS pulse(0 {stub_bump_a} 1.5n 10p 10p 100p 10n)
+ibump VSS VVSS pulse(0 {stub_bump_a} {stub_bump_at} 10p 10p {stub_bump_width} 10n)
 .ends foot_x4
 
 * inv_x1: stub_load_f of VVSS capacitance each
